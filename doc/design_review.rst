@@ -10,6 +10,11 @@ The figures in the fix column come from the block designers' own decks,
 run by hand at tt, ss_cold and ff_hot on 2026-12-25 and not committed; the
 bandgap mismatch figure is the run recorded in bandgap_mismatch.rst.
 
+A review of the first landing (its netlists read, its failing power-up runs
+reproduced at ff_cold, tt and ff_hot, no mismatch sampled) added R13 to R21.
+R18 is repaired; the others are open, with the fix that the review names,
+and are not built yet. Their evidence is the review's own runs.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -120,3 +125,85 @@ bandgap mismatch figure is the run recorded in bandgap_mismatch.rst.
      - the trip bench measures code 0000 again at the corner's own
        temperature in the same mismatch sample
      - row trip_untrimmed at every corner
+   * - R13
+     - the bandgap's start-up kick chatters: sat_n and the stc to st path
+       switch the kick on and off 2 to 96 times with steps near 0.3 ns,
+       ngspice's solution turns to NaN and the run stops with 'timestep too
+       small'; power-up ramps of 8 to 100 us, 3 of 10 runs at ff_cold and 1
+       of 7 at ff_hot
+     - high
+     - open, not built yet: a clean kick, with hysteresis on the sat
+       comparator or latched off once the core current is established, and
+       the same on stc to st
+     - every bench at every corner running to its end; today the stalls
+       listed in signoff/pending
+   * - R14
+     - vcas is pinned near VDD at low supply, so the HBT collectors sit
+       below their bases: 100 us ramp at ff_cold, Vbc +0.42 V on QB and
+       +0.50 V on QA near VDD = 1.5 V; ff_hot, vref overshoots to 1.34 V
+     - high
+     - open, not built yet: kick and output device held off until VDD clears
+       the base plus a cascode Vgs, or a cascode bias that keeps the
+       collectors above the bases
+     - not yet: the stress bench prints Vce only, not the forward Vbc
+   * - R15
+     - vref follows supply steps through the Miller capacitor from db: tt,
+       VDD 3.3 V to 3.1 V in 0.33 us moves vref from 1.199 V to 0.954 V and
+       1.439 V, ready falls and rst_n is low 6.9 us; 100 mV of 1 MHz ripple
+       swings vref 1.105 to 1.286 V
+     - high
+     - open, not built yet: compensation that keeps db tracking VDD, PSRR of
+       at least 40 dB at 1 MHz, no reset for steps inside 3.0 to 3.6 V
+     - ripple bench (stretch row ripple_shift, missed); no supply-step bench
+       yet
+   * - R16
+     - vref rises 1.00% (tt) and 1.31% (ss) from 27 C to 125 C, 28 to 37 mV
+       at VDD against 9 mV budgeted; an ss_hot sample trimmed at 27 C reads
+       2.901 V
+     - high
+     - open, not built yet: PTAT gain about 5% lower, zero drift near 40 C,
+       vref brought back to 1.2 V
+     - row trip_trimmed at ss_hot and ff_hot
+   * - R17
+     - ready's core-current check (Mok 200.1 nA against Mokn 188.7 nA at
+       ss_cold) has 6% of margin against a sigma of about 7.5%; a 7 mV shift
+       on Mokn's gate holds ready low for 150 us and rst_n never rises
+     - high
+     - open, not built yet: threshold near a third of the core current,
+       larger devices, 3-sigma margin at every corner
+     - not yet: no bench samples mismatch in ready's detectors
+   * - R18
+     - 1.45 uA in power-down: Mhp's gate is vref, which is 0 V in pd, so Mhp
+       is fully on while Mhd clamps its drain to vss; tt and ff_hot
+     - high
+     - fixed: pd switch Mhs in Mhp's source (doc/failures/powerdown-
+       current.rst); supply bench 0.0012 uA at tt and 0.0099 uA at ff_hot,
+       single-bench runs named in the README
+     - supply bench at ff_hot (row powerdown_current); cycle bench at tt
+       (row function_typical)
+   * - R19
+     - M11's body on the power-on clear node forward-biases its drain and
+       charges the clear node to 0.38 V within 1 us of vcore rising; vcore
+       ramped from 0 V in 10 us, rst_n rises at vcore = 0.53 V, and ramps
+       slower than about 4 us get no reset
+     - medium
+     - open, not built yet: body to vcore and a detector that holds rst_n
+       until vcore is in its operating range
+     - not yet: the cycle bench brings vcore back in 1 us, not slowly
+   * - R20
+     - the loop bench breaks at the divider input, where vref's other loads
+       leave further loops closed, so voltage and current injection disagree
+       and no phase margin is read
+     - medium
+     - open, not built yet: a break that the whole loop passes, checked
+       against the step response
+     - row loop_stability (open)
+   * - R21
+     - the cycle bench at tt runs about 24 min; 400 separate HBT units cost
+       3.0 ms per Newton iteration against 1.25 ms with two instances
+       carrying m
+     - medium
+     - open, not built yet: fewer units at sigma(vref) of at most 0.45%,
+       steps that follow the signals, summed simulation time of a sign-off
+       run within 100 minutes
+     - CI wall time, named in the README
