@@ -13,6 +13,14 @@ and a 1 TOhm shunt from every node to ground (rshunt), but a whole sign-off
 run with those options lost 44 of 50 trip runs, against 24 of 50 in an
 earlier run at reltol 1e-4 on the bandgap that still had its dummy HBT, so
 the options stay at reltol 1e-4. Every row whose runs stall
-is listed as pending with this cause. The next step is to find which VBIC
-junction leaves Newton, for instance by running the bandgap alone over a
-power-up ramp with fewer HBT units and comparing.
+is listed as pending with this cause.
+
+Cause, found by the review of the first landing (finding R13 in the design
+review): the HBT unit is not where the run fails. In the power-up runs that
+the review reproduced, the start-up kick chatters at the moment of the stop:
+sat_n turns the kick on and off 2 to 96 times with steps near 0.3 ns, and
+the stc to st path does the same; every node of the solution turns to NaN
+and ngspice names the array's first unit, only because it comes first (with
+the units reordered, the name moved to another unit). The fix is a clean
+kick, with hysteresis or latched off once the core current is established;
+it is not built yet, and the rows that stall stay pending with this cause.
