@@ -29,31 +29,40 @@ reset is released.
 Every figure below is from the schematic (no layout is drawn and no model
 is built yet). Run A is `bash .ci/run` on a clean clone of commit 5f81915
 (options reltol 1e-4), 2026-12-25, 2121 s. Run B is the same command on commit
-5f4c8a6, whose options were reltol 1e-3 with a 1 TOhm node shunt. Most runs
-still stop in ngspice with 'timestep too small' in the bandgap's HBT array or
-at a clock edge of the sequencer (doc/failures/hbt-array-convergence.rst),
-so most rows are open and stand in signoff/pending.
+5f4c8a6, whose options were reltol 1e-3 with a 1 TOhm node shunt. Runs C1 to
+C3 are single benches on the schematic of commit 988b52b, which moved the
+bandgap's power-down switch (finding R18 of the design review), 2026-12-25:
+C1 `signoff sim signoff/taut_rail.toml supply --corner tt`, C2 the same at
+`--corner ff_hot`, C3 `signoff sim signoff/taut_rail.toml cycle --corner tt`
+(19 min). Run D is `bash .ci/run` on a clean clone of commit e690b09 (the
+same circuit), 2026-12-25, 33 min on 8 cores; it ended SIGNOFF FAIL because
+both ff_cold runs of the ramp bench stopped and row reset_held had no pending
+entry, which signoff/pending now holds. Many runs still stop in ngspice with
+'timestep too small', most in the bandgap's HBT array during power-up, which
+finding R13 of the design review traces to the chattering start-up kick
+(doc/failures/hbt-array-convergence.rst), so most rows are open and stand in
+signoff/pending.
 
 | row | limit | figure | source, run | status |
 |---|---|---|---|---|
-| trip_trimmed | 2.807 to 2.893 V | 2.835 to 2.901 V over 17 of 50 samples | schematic, A | open: runs stop; an ss_hot sample is 8 mV high |
-| trip_untrimmed | 2.7075 to 2.9925 V | 2.838 to 2.926 V over 17 of 50 samples | schematic, A | open: runs stop |
-| hysteresis | 40 to 80 mV | 55.8 to 58.7 mV over 17 of 50 samples | schematic, A | open: runs stop |
-| detection_delay | at most 5 us | 0 us at ss_hot and ff_hot (rst_n low 0.08 to 0.58 us before the crossing) | schematic, A | open: runs stop at three corners |
-| reset_held | at most 0.12 V | 20.8 uV at ff_hot, worst of 10 runs | schematic, A | met |
-| wakeup | at most 25 us | 13.5 to 17.5 us at four corners | schematic, A | open: tt stops |
-| flag_after_settle | at least 0 us | 4.7 to 7.4 us at four corners | schematic, A | open: tt stops |
-| active_current | at most 40 uA | 15.8 uA at tt | schematic, A | met |
-| powerdown_current | at most 1 uA at ff_hot | 1.50 uA at tt; ff_hot stops | schematic, A | open |
-| hbt_stress | at most 1.2 V | 1.134 V at ss_cold, four corners | schematic, A | open: ss_hot stops |
-| function_typical | 0 violations | 1 at tt: power-down current 1.44 uA; rst_n below 0.8 mV after every pd release near the trip point | schematic, A | open |
-| function | 0 violations | the other four corners stop | schematic, A | open |
-| loop_stability | at least 45 deg | not read (see pending) | schematic, A | open |
-| startup_bandgap | at most 25 us | 12.3 to 13.7 us at four corners (13.7 us worst of five in B) | schematic, A and B | open: ff_cold stops in A |
-| startup_bias | at most 25 us | 10.0 to 17.7 us at four corners (10.2 us worst of five in B) | schematic, A and B | open: ff_cold stops in A |
-| ready_after_settle (own) | at most 1% | 0.30 to 0.83% at four corners (0.82% worst of five in B) | schematic, A and B | open: ff_cold stops in A |
-| reset_held_slow (own) | at most 0.12 V | no run completes | schematic, A | open |
-| ripple_shift (stretch) | -10 to 10 mV | 27.7 to 39.5 mV at tt, ss_hot and ff_hot | schematic, A | missed, recorded |
+| trip_trimmed | 2.807 to 2.893 V | 2.829 to 2.894 V over 23 of 50 samples | schematic, D | open: runs stop; two ss_hot samples are up to 1.6 mV high |
+| trip_untrimmed | 2.7075 to 2.9925 V | 2.847 to 2.932 V over 23 of 50 samples | schematic, D | open: runs stop |
+| hysteresis | 40 to 80 mV | 55.6 to 57.5 mV over 23 of 50 samples | schematic, D | open: runs stop |
+| detection_delay | at most 5 us | 0 us at four corners (rst_n low 0.08 to 0.66 us before the crossing) | schematic, D | open: ff_cold stops |
+| reset_held | at most 0.12 V | 20.8 uV at ff_hot, worst of 8 runs | schematic, D | open: both ff_cold runs stop |
+| wakeup | at most 25 us | 13.5 to 16.5 us at tt, ss_hot and ff_hot | schematic, D | open: ss_cold and ff_cold stop |
+| flag_after_settle | at least 0 us | 6.2 to 7.4 us at tt, ss_hot and ff_hot | schematic, D | open: ss_cold and ff_cold stop |
+| active_current | at most 40 uA | 15.8 uA at tt (23.7 uA at ff_hot) | schematic, C1, C2 and D | met |
+| powerdown_current | at most 1 uA at ff_hot | 0.0099 uA at ff_hot (0.0012 uA at tt) | schematic, C1, C2 and D | met |
+| hbt_stress | at most 1.2 V | 1.134 V at ss_cold, worst of five corners | schematic, D | met |
+| function_typical | 0 violations | 0 at tt; power-down current 0.033 uA; rst_n below 0.8 mV after every pd release near the trip point | schematic, C3 and D | met |
+| function | 0 violations | 0 at tt and ff_hot; ss_cold, ss_hot and ff_cold stop | schematic, D | open |
+| loop_stability | at least 45 deg | not read (see pending) | schematic, D | open |
+| startup_bandgap | at most 25 us | 12.3 to 13.7 us at four corners | schematic, D | open: ff_cold stops |
+| startup_bias | at most 25 us | 10.0 to 17.7 us at four corners | schematic, D | open: ff_cold stops |
+| ready_after_settle (own) | at most 1% | 0.30 to 0.83% at four corners | schematic, D | open: ff_cold stops |
+| reset_held_slow (own) | at most 0.12 V | 20.8 uV at ff_hot, worst of tt, ss_cold and ff_hot | schematic, D | open: ss_hot and ff_cold stop |
+| ripple_shift (stretch) | -10 to 10 mV | 27.7 to 39.5 mV at tt, ss_hot and ff_hot | schematic, D | missed, recorded; ss_cold and ff_cold give no value |
 
 The bandgap's mismatch run (`make bandgap-mismatch`, 30 seeds at 27 C) gave
 sigma(vref) of 0.333% and a residual after the 27 C correction of 0.080% at
