@@ -24,3 +24,18 @@ and ngspice names the array's first unit, only because it comes first (with
 the units reordered, the name moved to another unit). The fix is a clean
 kick, with hysteresis or latched off once the core current is established;
 it is not built yet, and the rows that stall stay pending with this cause.
+
+Where the runs stop after the power-down fix (run E in the README, from its
+command logs and raw files; the raw files hold top-level nodes only):
+
+- 27 of 50 trip runs stop 3 to 7 us into power-up, in the bandgap's HBT
+  array; every ff_cold run that powers up stops 5.8 us in, the same way.
+- The ss_cold cycle stops 0.47 us into the 2.7 to 3 V recovery step, with
+  vref pushed from 1.204 to 1.358 V as VDD rises: vref follows the supply
+  step, a fault named apart from R13 in the review of the first landing.
+- The ss_hot 10 ms ramp stops at VDD 2.03 V with ready still low, where the
+  bandgap starts.
+- The wake bench's operating point does not converge at ss_cold; not traced.
+
+None of these is traced to a device yet; the bandgap repair of the next
+issue takes them up.
