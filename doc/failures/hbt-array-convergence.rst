@@ -32,7 +32,7 @@ command logs and raw files; the raw files hold top-level nodes only):
   array; every ff_cold run that powers up stops 5.8 us in, the same way.
 - The ss_cold cycle stops 0.47 us into the 2.7 to 3 V recovery step, with
   vref pushed from 1.204 to 1.358 V as VDD rises: vref follows the supply
-  step, a fault named apart from R13 in the review of the first landing.
+  step, finding R15 in the design review.
 - The ss_hot 10 ms ramp stops at VDD 2.03 V with ready still low, where the
   bandgap starts.
 - The wake bench's operating point does not converge at ss_cold; not traced.
