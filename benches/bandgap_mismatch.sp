@@ -27,7 +27,7 @@ vpd pd_drive 0 pwl(0 3.3 1u 3.3 1.01u 0)
 rpd pd_drive pd 10k
 
 xbias vdd 0 pd ib_cmp ib_bg bias
-xbandgap vdd 0 pd ib_bg vref ready bandgap
+xbandgap vdd 0 pd ib_bg vref vref ready bandgap
 
 * comparator stand-ins: diode on ib_cmp, gate and wiring on vref
 XMload ib_cmp ib_cmp 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1

@@ -1,7 +1,7 @@
 * taut_rail macro
 .subckt taut_rail vdd vss vcore pd trim3 trim2 trim1 trim0 clk rst_n valid
 xbias vdd vss pd ib_cmp ib_bg bias
-xbandgap vdd vss pd ib_bg vref ready bandgap
+xbandgap vdd vss pd ib_bg vref vref ready bandgap
 xsense vdd vss pd ready trim3 trim2 trim1 trim0 vref ib_cmp vdd_ok sense_core
 xshift vdd vss vcore vdd_ok ready rst_n level_shifter
 xsequencer vcore vss clk rst_n valid wakeup_sequencer
