@@ -90,22 +90,25 @@ C {devices/lab_pin.sym} 1600 -330 0 0 {name=l53 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 1600 -270 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {wire load estimate, rst_n to the core} 1630 -310 0 0 0.15 0.15 {}
 T {power-on clear} 0 340 0 0 0.3 0.3 {}
-T {R1 charges C1 after vcore rises, so rst_n stays low for about 2 us even when
-vdd_ok and ready are already high. No static current flows once C1 is charged.} 0 260 0 0 0.2 0.2 {}
+T {M9 pulls under low once vcore passes about 0.85 V against the current of R2.
+over then turns M8 off, so the detector snaps and draws no current afterwards.
+R1 charges C1 from over, and rst_n follows 1 to 2 us later. The detector
+re-arms only when vcore collapses.} 0 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R1 w=0.5e-6 l=26e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l55 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l55 sig_type=std_logic lab=over}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l56 sig_type=std_logic lab=clear}
-T {1.75M, RC of about 4 us with C1} 30 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 760 0 0 {name=C1 model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X}
+T {1.75M, RC of about 2 us with C1} 30 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 760 0 0 {name=C1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l67 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 200 790 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {2.3 pF} 230 750 0 0 0.15 0.15 {}
+T {1.1 pF} 230 750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 680 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 710 0 0 {name=l69 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 380 680 0 0 {name=l70 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 420 650 0 0 {name=l71 sig_type=std_logic lab=clear}
-C {devices/lab_pin.sym} 420 680 0 0 {name=l72 sig_type=std_logic lab=clear}
-T {small, empties the capacitor when vcore drops} 380 740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 680 0 0 {name=l72 sig_type=std_logic lab=vcore}
+T {small, empties the capacitor when vcore drops; body on vcore so that its drain
+junction never charges clear} 380 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 500 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 530 0 0 {name=l73 sig_type=std_logic lab=clear_n}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l74 sig_type=std_logic lab=clear}
@@ -128,3 +131,37 @@ C {devices/lab_pin.sym} 980 700 0 0 {name=l86 sig_type=std_logic lab=clear_n}
 C {devices/lab_pin.sym} 1020 730 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 700 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {M14, M15: minimum inverter} 960 760 0 0 0.15 0.15 {}
+T {level detector} 0 940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l89 sig_type=std_logic lab=pullup}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l90 sig_type=std_logic lab=over}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l91 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l92 sig_type=std_logic lab=vcore}
+C {sg13g2_pr/rhigh.sym} 200 1100 0 0 {name=R2 w=0.5e-6 l=26e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {devices/lab_pin.sym} 200 1070 0 0 {name=l93 sig_type=std_logic lab=pullup}
+C {devices/lab_pin.sym} 200 1130 0 0 {name=l94 sig_type=std_logic lab=under}
+T {as R1, about 0.3 uA near the trip point and none once tripped} 230 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=M9 l=4.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l95 sig_type=std_logic lab=under}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l96 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {hv for its threshold, at about its zero-temperature-coefficient current density,
+so the trip point moves little with temperature} 360 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1100 0 0 {name=M10 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1130 0 0 {name=l99 sig_type=std_logic lab=over}
+C {devices/lab_pin.sym} 680 1100 0 0 {name=l100 sig_type=std_logic lab=under}
+C {devices/lab_pin.sym} 720 1070 0 0 {name=l101 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} 720 1100 0 0 {name=l102 sig_type=std_logic lab=vcore}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1270 0 0 {name=l103 sig_type=std_logic lab=over}
+C {devices/lab_pin.sym} 680 1300 0 0 {name=l104 sig_type=std_logic lab=under}
+C {devices/lab_pin.sym} 720 1330 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 1300 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {M10 weak, so over stays low while vcore is too low to bias the detector} 660 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1300 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1270 0 0 {name=l107 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 980 1300 0 0 {name=l108 sig_type=std_logic lab=under}
+C {devices/lab_pin.sym} 1020 1330 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 1300 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {empties C1 while vcore is under the trip point} 960 1360 0 0 0.15 0.15 {}
