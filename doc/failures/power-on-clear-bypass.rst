@@ -63,5 +63,6 @@ because the delay no longer has to cover the ramp. The same bench now reads:
      - 0.903 V
 
 Eight mismatch samples at tt, ss_cold and ff_hot moved the 1 ms figure with a
-sigma of 8 to 20 mV. The detector re-arms only once vcore has collapsed, so it
-does not report a partial dip of vcore.
+sigma of 8 to 20 mV. The detector re-arms only once vcore has nearly
+collapsed. In a dip of 20 us, vcore must fall to 0.4 V (0.2 V at ss_cold),
+and a dip to 0.6 V is not reported.
