@@ -115,9 +115,12 @@ proc bench::say {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }
 
-# trip points from slow supply ramps of 0.5 mV/us in a transient that starts
+# trip points from slow supply ramps of 1 mV/us in a transient that starts
 # from 0 V, so the circuit powers up as in use and keeps its state; the
-# filter lag (about 1.3 us) moves each trip point outward by about 0.7 mV.
+# filter lag (about 1.3 us) moves each trip point outward by about 1.3 mV.
+# The maximum step of 100 ns resolves the comparator's snap through the
+# hysteresis loop (time constant near 1 us); with 500 ns steps ngspice
+# stepped across the snap and stopped with 'timestep too small'.
 # A dc sweep can't serve: at the switching point the hysteresis loop leaves
 # Newton no nearby solution, and ngspice's fallback restarts from zero.
 proc bench::static_circuit {corner code} {
@@ -130,7 +133,7 @@ proc bench::coarse_trip {corner name temp code} {
     set dir [dict get $corner dir]
     set ramp [list 0 0.0 10e-6 3.3 40e-6 3.3 115e-6 2.55]
     run $corner $name $temp [join [list [static_circuit $corner $code] [pwl vsupply supply 0 $ramp]] \n] \
-        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 20n 115u 0 200n" "write $name.raw"] \n]
+        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 20n 115u 0 100n" "write $name.raw"] \n]
     set raw [extract::read_raw [file join $dir $name.raw]]
     if {[extract::value_at [extract::vector $raw time] [extract::vector $raw v(xdut.vdd_ok)] 40e-6] < 1.0} {
         error "vdd_ok is not high 30 us after power-up in $name"
@@ -149,25 +152,25 @@ proc bench::static_trips {corner name temp code {directions fall}} {
 # even if a faster edge made the bandgap drop ready on the way.
 proc bench::trips {corner name temp code expected {directions fall}} {
     set dir [dict get $corner dir]
-    set slope 0.5e3
+    set slope 1e3
     set rest [expr {$expected + 0.10}]
-    set top [expr {$expected + 0.04}]
-    set bottom [expr {$expected - 0.04}]
+    set top [expr {$expected + 0.025}]
+    set bottom [expr {$expected - 0.025}]
     set ramp [list 0 0.0 10e-6 3.3 40e-6 3.3]
     set at [expr {40e-6 + max(1e-6, (3.3 - $rest) / 5e3)}]
-    lappend ramp $at $rest [set at [expr {$at + 15e-6}]] $rest
-    lappend ramp [set at [expr {$at + 30e-6}]] $top
+    lappend ramp $at $rest [set at [expr {$at + 10e-6}]] $rest
+    lappend ramp [set at [expr {$at + 10e-6}]] $top
     set start $at
     lappend ramp [set at [expr {$at + ($top - $bottom) / $slope}]] $bottom
     set fall_end $at
     if {"rise" in $directions} {
         set low [expr {$expected + 0.02}]
-        set high [expr {$expected + 0.12}]
+        set high [expr {$expected + 0.10}]
         lappend ramp [set at [expr {$at + 5e-6}]] $low
         lappend ramp [set at [expr {$at + ($high - $low) / $slope}]] $high
     }
     run $corner $name $temp [join [list [static_circuit $corner $code] [pwl vsupply supply 0 $ramp]] \n] \
-        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 50n [format %.4g $at] 0 500n" "write $name.raw"] \n]
+        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 50n [format %.4g $at] 0 100n" "write $name.raw"] \n]
     set raw [extract::read_raw [file join $dir $name.raw]]
     set trips [dict create fall [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $start]]
     if {"rise" in $directions} {
