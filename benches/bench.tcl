@@ -261,15 +261,6 @@ proc bench::clock {windows} {
     return "$options\nvclock clock_source 0 pwl([join $words " "])\nrclock clock_source clk 1k"
 }
 
-proc bench::number {word} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $word -> mantissa suffix]} {
-        error "'$word' is not a number"
-    }
-    set scale [expr {$suffix eq "" ? 1 : [dict get $scales [string tolower $suffix]]}]
-    expr {$mantissa * $scale}
-}
-
 # .nodeset lines for every node voltage of a transient at one time, so that an
 # operating point starts from a powered-up state
 proc bench::nodesets {raw at} {
