@@ -33,9 +33,9 @@ tran 20n $&stop 0 $&step
 let approach = ramp_time + 50u
 meas tran rising_trip_v find v(vdd) when v(xdut.vdd_ok)=1.0 rise=1 td=$&approach
 
-* the 5 mV/us ramp reads the rising trip point about 7 mV high from the
-* comparator's lag, so the window stops 10 mV short of it
-let window_end_v = rising_trip_v - 0.01
+* the 5 mV/us ramp reads the rising trip point about 15 mV high from the
+* comparator's lag, so the window stops 20 mV short of it
+let window_end_v = rising_trip_v - 0.02
 meas tran window_start when v(vdd)=0.9 rise=1
 meas tran window_end when v(vdd)=$&window_end_v rise=1
 meas tran reset_max_v max v(rst_n) from=$&window_start to=$&window_end

@@ -14,20 +14,33 @@ rtie_trim2 trim2 vss 10k
 rtie_trim1 trim1 vss 10k
 rtie_trim0 trim0 vss 10k
 
-* two equal approaches at 2.5 mV/us from above the rising trip point, the
-* second with 100 mV peak to peak of ripple from 186 us, so that the lag of
-* the comparator cancels in the shift
-vramp ramp 0 pwl(0 0 10u {vdd} 40u {vdd} 46u 3.1 56u 3.1 196u 2.75 200u 2.75
-+ 206u 3.1 216u 3.1 356u 2.75)
-vripple supply ramp sin(0 0.05 1meg 186u)
+.param top=3.1 bottom=2.75 amplitude=0
+
+* the falling trip point at 5 mV/us from above the rising one, first plain,
+* then again with 100 mV peak to peak of ripple from 46 us over a narrower span
+* around it; both approaches have the same slope, so the comparator's lag
+* cancels in the shift
+vramp ramp 0 pwl(0 0 10u {vdd} 40u {vdd} 46u {top} 56u {top} {56u+(top-bottom)/5e3} {bottom})
+vripple supply ramp sin(0 {amplitude} 1meg 46u)
 vpd pd 0 0
 vvcore vcore 0 {vcore}
 vclk clk 0 0
 
-.save v(ramp) v(xdut.vdd_ok)
-.tran 10n 356u 0 100n
+.control
+save v(ramp) v(xdut.vdd_ok)
+tran 10n 126u 0 500n
+meas tran plain_trip_v find v(ramp) when v(xdut.vdd_ok)=1.0 fall=1 td=56u
 
-.meas tran plain_trip_v find v(ramp) when v(xdut.vdd_ok)=1.0 fall=1 td=56u
-.meas tran ripple_trip_v find v(ramp) when v(xdut.vdd_ok)=1.0 fall=1 td=216u
-.meas tran shift_mv param='1e3 * (ripple_trip_v - plain_trip_v)'
+let top = plain_trip_v + 0.15
+let bottom = plain_trip_v - 0.03
+let stop = 56u + (top - bottom) / 5e3
+alterparam top=$&top
+alterparam bottom=$&bottom
+alterparam amplitude=0.05
+reset
+tran 10n $&stop 0 100n
+meas tran ripple_trip_v find v(ramp) when v(xdut.vdd_ok)=1.0 fall=1 td=56u
+let shift_mv = 1e3 * (ripple_trip_v - tran1.plain_trip_v)
+print shift_mv
+.endc
 .end

@@ -30,9 +30,8 @@ meas tran falling_trip_v find v(vdd) when v(xdut.vdd_ok)=1.0 fall=1 td=10.016m
 meas tran rising_trip_v find v(vdd) when v(xdut.vdd_ok)=1.0 rise=1 td=10.716m
 
 * up from 0.9 V to the rising trip point, which the slow ramp reads about
-* 0.7 mV high from the comparator's lag, so the window stops 5 mV short
+* 1.5 mV high from the comparator's lag, so the window stops 5 mV short
 let up_end_v = rising_trip_v - 0.005
-meas tran released_v find v(vdd) when v(rst_n)=0.6 rise=1
 meas tran up_start when v(vdd)=0.9 rise=1
 meas tran up_end when v(vdd)=$&up_end_v rise=1
 meas tran up_reset_max_v max v(rst_n) from=$&up_start to=$&up_end

@@ -36,7 +36,7 @@ vclk clk 0 0
 save v(vdd) v(vref) v(ready) i(vmeter_cmp)
 
 * release of pd at 30 us after a 10 us ramp
-tran 10n 80u 0 200n
+tran 10n 80u 0 50n
 meas tran vref_final find v(vref) at=80u
 meas tran bias_final find i(vmeter_cmp) at=80u
 meas tran vdd_final find v(vdd) at=80u
@@ -56,7 +56,7 @@ print release_bandgap_us release_bias_us release_error_pct
 alterparam pd_high=0
 alterparam release=20u
 reset
-tran 10n 50u 0 200n
+tran 10n 50u 0 50n
 meas tran vref_final find v(vref) at=50u
 meas tran bias_final find i(vmeter_cmp) at=50u
 meas tran vdd_final find v(vdd) at=50u
@@ -77,7 +77,7 @@ print ramp_10us_bandgap_us ramp_10us_bias_us ramp_10us_error_pct
 alterparam tramp=100u
 alterparam release=200u
 reset
-tran 10n 150u 0 200n
+tran 10n 150u 0 50n
 meas tran vref_final find v(vref) at=150u
 meas tran vdd_final find v(vdd) at=150u
 let ready_level = vdd_final / 2
