@@ -14,8 +14,8 @@ rtie_trim2 trim2 vss 10k
 rtie_trim1 trim1 vss 10k
 rtie_trim0 trim0 vss 10k
 
-* power-up; falling trip point at 5 mV/us from above the rising one; back to
-* 3.3 V, then the fall under test at 176 us
+* power-up, the falling trip point at 5 mV/us from above the rising one, a
+* return to 3.3 V, and the fall under test at 176 us
 vsupply supply 0 pwl(0 0 10u {vdd} 40u {vdd} 46u 3.05 56u 3.05 126u 2.70 130u 2.70
 + 136u 3.3 176u 3.3 177u 2.7 190u 2.7)
 vpd pd 0 0
@@ -33,7 +33,7 @@ if held < half
   echo "Error: rst_n is low before the fall, so no delay can be taken"
 end
 
-* signed: rst_n can fall ahead of the crossing when ready drops on the edge
+* signed, since rst_n can fall ahead of the crossing when ready drops on the edge
 meas tran crossing when v(vdd)=$&falling_trip_v fall=1 td=176u
 meas tran asserted when v(rst_n)=$&half fall=1 td=176u
 let delay_us = (asserted - crossing) * 1e6

@@ -14,8 +14,8 @@ rtie_trim2 trim2 vss 10k
 rtie_trim1 trim1 vss 10k
 rtie_trim0 trim0 vss 10k
 
-* 100 mV peak to peak from 50 us, after power-up has settled; an ac analysis
-* can't serve, since .op does not reliably find the powered-up state
+* 100 mV peak to peak from 50 us, once power-up has settled. An ac analysis
+* can't serve, since .op does not reliably find the powered-up state.
 vramp ramp 0 pwl(0 0 10u {vdd})
 vripple supply ramp sin(0 0.05 1meg 50u)
 vpd pd 0 0

@@ -14,8 +14,8 @@ rtie_trim2 trim2 vss 10k
 rtie_trim1 trim1 vss 10k
 rtie_trim0 trim0 vss 10k
 
-* up in 10 ms; trip points at 0.5 mV/us, falling from above the rising one,
-* then rising from below; down in 10 ms from 11.9 ms
+* up in 10 ms, trip points at 0.5 mV/us (falling from above the rising one,
+* then rising from below), and down in 10 ms from 11.9 ms
 vsupply supply 0 pwl(0 0 10m {vdd} 10.006m 3.05 10.016m 3.05 10.716m 2.70 10.726m 2.70
 + 11.426m 3.05 11.432m {vdd} 11.9m {vdd} 21.9m 0 22m 0)
 vpd pd 0 0

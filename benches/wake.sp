@@ -33,7 +33,7 @@ save v(vcore) v(rst_n) v(valid) v(xdut.vref) v(xdut.xsense.vtap)
 tran 10n 65u 0 50n
 let half = v(vcore)[0] / 2
 
-* settled: vref and the tap within 0.2% of their final values, rst_n high
+* settled once vref and the tap are within 0.2% of their final values and rst_n is high
 meas tran vref_final find v(xdut.vref) at=65u
 meas tran vtap_final find v(xdut.xsense.vtap) at=65u
 let vref_error = abs(v(xdut.vref) / vref_final - 1)
