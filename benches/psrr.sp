@@ -23,8 +23,8 @@ vvcore vcore 0 {vcore}
 vclk clk 0 0
 
 .save v(xdut.vref)
-.tran 10n 70u 0 50n
+.tran 10n 60u 0 50n
 
-.meas tran vref_ripple pp v(xdut.vref) from=65u to=70u
+.meas tran vref_ripple pp v(xdut.vref) from=55u to=60u
 .meas tran rejection_db param='20 * log10(0.1 / vref_ripple)'
 .end
