@@ -146,16 +146,17 @@ proc bench::static_trips {corner name temp code {directions fall}} {
     trips $corner $name $temp $code [coarse_trip $corner $name.coarse $temp $code] $directions
 }
 
-# falling and, where asked, rising trip point around an expected falling one.
+# falling and, where asked, rising trip point in a window of half a given
+# width around an expected falling one.
 # The supply comes down at 5 mV/us to 100 mV above the expected trip point,
 # above the rising one, and rests there, so that the comparator is armed
 # even if a faster edge made the bandgap drop ready on the way.
-proc bench::trips {corner name temp code expected {directions fall}} {
+proc bench::trips {corner name temp code expected {directions fall} {half 0.025}} {
     set dir [dict get $corner dir]
     set slope 1e3
-    set rest [expr {$expected + 0.10}]
-    set top [expr {$expected + 0.025}]
-    set bottom [expr {$expected - 0.025}]
+    set top [expr {$expected + $half}]
+    set bottom [expr {$expected - $half}]
+    set rest [expr {$top + 0.075}]
     set ramp [list 0 0.0 10e-6 3.3 40e-6 3.3]
     set at [expr {40e-6 + max(1e-6, (3.3 - $rest) / 5e3)}]
     lappend ramp $at $rest [set at [expr {$at + 10e-6}]] $rest
@@ -177,6 +178,52 @@ proc bench::trips {corner name temp code expected {directions fall}} {
         dict set trips rise [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 rise $fall_end]
     }
     return $trips
+}
+
+# untrimmed and trimmed trip points at one temperature in one run: the
+# untrimmed falling one with code 0000, then, resting above both rising trip
+# points, the trim pins switch to the code and the trimmed falling and rising
+# ones follow. Each window is 50 mV wide around its expected trip point.
+proc bench::trim_trips {corner name temp untrimmed code trimmed} {
+    set dir [dict get $corner dir]
+    set slope 1e3
+    set ramp [list 0 0.0 10e-6 3.3 40e-6 3.3]
+    set rest [expr {$untrimmed + 0.10}]
+    set at [expr {40e-6 + max(1e-6, (3.3 - $rest) / 5e3)}]
+    lappend ramp $at $rest [set at [expr {$at + 10e-6}]] $rest
+    lappend ramp [set at [expr {$at + 10e-6}]] [expr {$untrimmed + 0.025}]
+    set first $at
+    lappend ramp [set at [expr {$at + 0.05 / $slope}]] [expr {$untrimmed - 0.025}]
+    lappend ramp [set at [expr {$at + 10e-6}]] [expr {$trimmed + 0.10}]
+    set switch $at
+    lappend ramp [set at [expr {$at + 20e-6}]] [expr {$trimmed + 0.10}]
+    lappend ramp [set at [expr {$at + 10e-6}]] [expr {$trimmed + 0.025}]
+    set second $at
+    lappend ramp [set at [expr {$at + 0.05 / $slope}]] [expr {$trimmed - 0.025}]
+    set second_end $at
+    lappend ramp [set at [expr {$at + 5e-6}]] [expr {$trimmed + 0.02}]
+    lappend ramp [set at [expr {$at + 0.08 / $slope}]] [expr {$trimmed + 0.10}]
+
+    # pins of the code follow vdd from the switch on, the others stay at vss
+    if {$code < -8 || $code > 7} { error "trim code $code is outside -8 to 7" }
+    set bits [split [format %04b [expr {$code & 15}]] ""]
+    set pins {}
+    foreach pin {trim3 trim2 trim1 trim0} bit $bits {
+        if {$bit} {
+            lappend pins [pwl v$pin ${pin}_source 0 [pd_points $ramp [list $switch $at]]] "r$pin ${pin}_source $pin 10k"
+        } else {
+            lappend pins "r$pin $pin vss 10k"
+        }
+    }
+    set body [join [list [includes $corner 0] [macro] {*}$pins \
+        "vpd pd_source 0 0" "rpd pd_source pd 1k" "vvcore vcore 0 {vcore}" "vclk clk 0 0" \
+        [pwl vsupply supply 0 $ramp]] \n]
+    run $corner $name $temp $body \
+        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 50n [format %.4g $at] 0 100n" "write $name.raw"] \n]
+    set raw [extract::read_raw [file join $dir $name.raw]]
+    dict create untrimmed [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $first] \
+        fall [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $second] \
+        rise [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 rise $second_end]
 }
 
 # piecewise-linear source text from a list of time and value pairs
@@ -262,52 +309,4 @@ proc bench::clock {windows} {
     # defaults
     set options ".option abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=3"
     return "$options\nvclock clock_source 0 pwl([join $words " "])\nrclock clock_source clk 1k"
-}
-
-# .nodeset lines for every node voltage of a transient at one time, so that an
-# operating point starts from a powered-up state
-proc bench::nodesets {raw at} {
-    set time [extract::vector $raw time]
-    set lines {}
-    foreach name [dict get $raw names] {
-        if {$name eq "time" || [string match *#* $name] || [string match i(* $name]} continue
-        set node [expr {[regexp {^v\((.*)\)$} $name -> inner] ? $inner : $name}]
-        if {[string match *:* $node]} continue
-        lappend lines ".nodeset v($node)=[format %.6g [extract::value_at $time [dict get $raw vectors $name] $at]]"
-    }
-    join $lines \n
-}
-
-# the instance lines of one subcircuit in a netlist, continuation lines joined
-proc bench::subckt_lines {path name} {
-    set file [open $path]
-    set text [string map {"\n+" " "} [read $file]]
-    close $file
-    set lines {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [split [string trim $line]]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
-            set inside 1
-        } elseif {$inside && $first eq ".ends"} {
-            return $lines
-        } elseif {$inside} {
-            lappend lines [string trim $line]
-        }
-    }
-    error "no .subckt $name in $path"
-}
-
-proc bench::subckt_header {path name} {
-    set file [open $path]
-    set text [string map {"\n+" " "} [read $file]]
-    close $file
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $name]} {
-            return [list $line]
-        }
-    }
-    error "no .subckt $name in $path"
 }

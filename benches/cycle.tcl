@@ -28,7 +28,8 @@ set vdd_points [list \
     320 2.7  321 $nominal  410 $nominal]
 set pd_edges {110 125  160 170  200 210  240 250  280 290  350 360}
 set vcore_points [list 0 $vcore  350 $vcore  351 0.0  367 0.0  368 $vcore  410 $vcore]
-set clock_windows {0 60  78 110  123 160  318 350  358 410}
+# the clock runs only from each release until valid can have settled
+set clock_windows {15 50  78 106  123 150  318 346  358 400}
 
 foreach name {vdd_points vcore_points} {
     set scaled {}
@@ -49,7 +50,7 @@ set body [join [list [bench::includes $corner] [bench::macro] [bench::trim_ties 
     [bench::clock $clock_windows]] \n]
 set analyses [join [list "cd [dict get $corner dir]" \
     "save v(vdd) v(pd) v(vcore) v(rst_n) v(valid) v(xdut.ready) v(xdut.vref) v(xdut.xsense.vtap) i(vsupply)" \
-    "tran 10n 410u 0 50n" "write cycle.raw"] \n]
+    "tran 10n 410u 0 200n" "write cycle.raw"] \n]
 set raw [extract::read_raw [bench::run $corner cycle $temp $body $analyses]]
 
 foreach {name vector} {time time vdd v(vdd) pd v(pd) core v(vcore) rst_n v(rst_n) valid v(valid)

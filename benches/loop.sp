@@ -9,7 +9,16 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 xbias vdd 0 pd ib_cmp ib_bg bias
 xbandgap vdd 0 pd ib_bg vref loop_load ready bandgap
-xsense vdd 0 pd ready 0 0 0 0 vref ib_cmp vdd_ok sense_core
+* sense_core sits in power-down, where its input gate still loads vref: with
+* the divider on, the operating point at ff_cold fails on a singular matrix in
+* the resistor string
+xsense vdd 0 vdd ready 0 0 0 0 vref ib_cmp vdd_ok sense_core
+
+* the powered-up state as a start for the operating point, which gmin and
+* source stepping miss at ff_cold without it
+.nodeset v(vref)=1.2 v(loop_load)=1.2 v(xbandgap.base)=1.03 v(xbandgap.drive)=2.1
+.nodeset v(xbandgap.dm)={vdd-1} v(xbandgap.kick)={vdd} v(xbandgap.vcas)=2.3
+.nodeset v(xbandgap.dly)={vdd} v(ready)={vdd} v(xbandgap.hq)={vdd}
 xwire_vref vref 0 cparasitic C=25f
 xwire_ib_cmp ib_cmp 0 cparasitic C=15f
 xwire_ib_bg ib_bg 0 cparasitic C=15f

@@ -6,20 +6,20 @@ source [file join [file dirname [info script]] bench.tcl]
 set corner [bench::corner]
 set temp [dict get $corner temp]
 
-# trim at 27 C
-set coarse [bench::coarse_trip $corner coarse_27 27 0]
-set untrimmed_27 [dict get [bench::trips $corner untrimmed_27 27 0 $coarse] fall]
+# trim at 27 C; the window spans process and three sigma of mismatch
+set untrimmed_27 [dict get [bench::trips $corner untrimmed_27 27 0 2.86 fall 0.07] fall]
 set trim [trim::code $untrimmed_27]
 set code [dict get $trim code]
+set expected [expr {$untrimmed_27 / (1.0 - $code / 125.0)}]
 
 # untrimmed and trimmed at the corner's own temperature
 if {$temp == 27} {
     set untrimmed $untrimmed_27
+    set trimmed [bench::trips $corner trimmed $temp $code $expected {fall rise}]
 } else {
-    set untrimmed [dict get [bench::trips $corner untrimmed $temp 0 $untrimmed_27] fall]
+    set trimmed [bench::trim_trips $corner at_temperature $temp $untrimmed_27 $code $expected]
+    set untrimmed [dict get $trimmed untrimmed]
 }
-set expected [expr {$untrimmed / (1.0 - $code / 125.0)}]
-set trimmed [bench::trips $corner trimmed $temp $code $expected {fall rise}]
 
 bench::say untrimmed_27c_v $untrimmed_27
 bench::say trim_code $code %d

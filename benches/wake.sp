@@ -18,7 +18,9 @@ rtie_trim0 trim0 vss 10k
 vsupply supply 0 pwl(0 0 10u {vdd})
 vpd pd_source 0 pwl(0 0 10u {vdd} 20u {vdd} 20.01u 0)
 rpd pd_source pd 1k
-vvcore vcore 0 {vcore}
+* the core rail comes up with VDD, so the operating point at 0 s holds no
+* latch half-powered
+vvcore vcore 0 pwl(0 0 5u {vcore})
 
 * the clock starts at pd release, since the sequencer is held in reset before
 
@@ -31,7 +33,7 @@ rclock clock_source clk 1k
 .control
 save v(vcore) v(rst_n) v(valid) v(xdut.vref) v(xdut.xsense.vtap)
 tran 10n 65u 0 50n
-let half = v(vcore)[0] / 2
+let half = v(vcore)[length(v(vcore)) - 1] / 2
 
 * settled once vref and the tap are within 0.2% of their final values and rst_n is high
 meas tran vref_final find v(xdut.vref) at=65u

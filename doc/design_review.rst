@@ -12,8 +12,12 @@ bandgap mismatch figure is the run recorded in bandgap_mismatch.rst.
 
 A review of the first landing (its netlists read, its failing power-up runs
 reproduced at ff_cold, tt and ff_hot, no mismatch sampled) added R13 to R21.
-R18 is repaired; the others are open, with the fix that the review names,
-and are not built yet. Their evidence is the review's own runs.
+The bandgap was then given a second architecture (equal HBT arrays at a
+current-density ratio of 8, an NMOS follower output, a continuous start-up
+kick), and its plan went with the specification to a reviewer who had no
+part in it, who added R22 to R28 from small decks of its own at the five
+corners, with ideal bias currents and no mismatch. Run G is the sign-off run
+named in the README; single benches name their command.
 
 .. list-table::
    :header-rows: 1
@@ -132,78 +136,151 @@ and are not built yet. Their evidence is the review's own runs.
        small'; power-up ramps of 8 to 100 us, 3 of 10 runs at ff_cold and 1
        of 7 at ff_hot
      - high
-     - open, not built yet: a clean kick, with hysteresis on the sat
-       comparator or latched off once the core current is established, and
-       the same on stc to st
-     - every bench at every corner running to its end; today the stalls
-       listed in signoff/pending
+     - fixed: one current comparator (kick) drives a long PMOS (Msu) into
+       drive with no gain stage between, so the kick fades out as the core
+       current passes 59 to 71% of nominal; the ready delay has no latch.
+       Stops at other sharp events remain (doc/failures/hbt-array-
+       convergence.rst)
+     - every power-up of the startup, supply, stress, ramp, delay, psrr and
+       step decks at the five corners; the stops that remain are listed in
+       signoff/pending from run G
    * - R14
      - vcas is pinned near VDD at low supply, so the HBT collectors sit
        below their bases: 100 us ramp at ff_cold, Vbc +0.42 V on QB and
        +0.50 V on QA near VDD = 1.5 V; ff_hot, vref overshoots to 1.34 V
      - high
-     - open, not built yet: kick and output device held off until VDD clears
-       the base plus a cascode Vgs, or a cascode bias that keeps the
-       collectors above the bases
-     - not yet: the stress bench prints Vce only, not the forward Vbc
+     - fixed: the follower output cannot lift vref above VDD minus its Vgs,
+       and the cascode gates sit a replica Vgs above sense, 0.25 V above the
+       cascodes' own; largest forward Vbc 0.49 V at ss_cold, in power-down
+       entry or brown-out, against 0.50 V before
+     - stress deck (hbt_vce_max_v, hbt_vbc_max_v) on 10 us and 100 us ramps,
+       pd entry and release and brown-out, every corner
    * - R15
      - vref follows supply steps through the Miller capacitor from db: tt,
        VDD 3.3 V to 3.1 V in 0.33 us moves vref from 1.199 V to 0.954 V and
        1.439 V, ready falls and rst_n is low 6.9 us; 100 mV of 1 MHz ripple
        swings vref 1.105 to 1.286 V
      - high
-     - open, not built yet: compensation that keeps db tracking VDD, PSRR of
-       at least 40 dB at 1 MHz, no reset for steps inside 3.0 to 3.6 V
-     - ripple bench (stretch row ripple_shift, missed); no supply-step bench
-       yet
+     - fixed: NMOS source follower on vref, Cc of 3.7 pF from drive to vss
+       and 150 fF from the mirror node to VDD (doc/failures/bandgap-follower-
+       psrr.rst); steps move vref by 6.0 to 7.0 mV with no reset
+     - psrr deck (own row psrr_1mhz, 42.1 to 59.1 dB), step deck (own row
+       no_reset_on_steps, 0 resets), ripple deck (stretch row, 0.0 to 4.6
+       mV), delay deck (signed delay, 1.2 to 2.2 us)
    * - R16
      - vref rises 1.00% (tt) and 1.31% (ss) from 27 C to 125 C, 28 to 37 mV
        at VDD against 9 mV budgeted; an ss_hot sample trimmed at 27 C reads
        2.901 V
      - high
-     - open, not built yet: PTAT gain about 5% lower, zero drift near 40 C,
-       vref brought back to 1.2 V
-     - row trip_trimmed at ss_hot and ff_hot
+     - fixed: Rr2 to Rr1 set for zero drift near 40 C and Rt for 1.200 V;
+       largest change from 27 C is 0.26% (tt), 0.35% (ss, 125 C) and 0.36%
+       (ff, -40 C)
+     - drift deck (own row vref_drift, at most 0.4%) at tt, ss_cold and
+       ff_cold; row trip_trimmed at ss_hot and ff_hot
    * - R17
      - ready's core-current check (Mok 200.1 nA against Mokn 188.7 nA at
        ss_cold) has 6% of margin against a sigma of about 7.5%; a 7 mV shift
        on Mokn's gate holds ready low for 150 us and rst_n never rises
      - high
-     - open, not built yet: threshold near a third of the core current,
-       larger devices, 3-sigma margin at every corner
-     - not yet: no bench samples mismatch in ready's detectors
+     - fixed: one comparator for kick and ready, a copy of the QB current
+       against 59 to 71% of it from the bias current, so the core current
+       exceeds the threshold by 41 to 69% at every corner; Mkn is 66 um2
+     - startup deck at every corner (ready 5.7 to 10.0 us after pd release);
+       not yet sampled over mismatch at ss_cold
    * - R18
      - 1.45 uA in power-down: Mhp's gate is vref, which is 0 V in pd, so Mhp
        is fully on while Mhd clamps its drain to vss; tt and ff_hot
      - high
-     - fixed: pd switch Mhs in Mhp's source (doc/failures/powerdown-
-       current.rst); supply bench 0.0012 uA at tt and 0.0099 uA at ff_hot,
-       single-bench runs named in the README
-     - supply bench at ff_hot (row powerdown_current); cycle bench at tt
-       (row function_typical)
+     - fixed: pd switch in the first cell's detector; the second bandgap
+       has no such detector, and its first schematic drew 36.5 uA from a
+       floating node, clamped since (doc/failures/powerdown-floating-
+       node.rst); 0.0010 uA at tt and 0.0090 uA at ff_hot
+     - supply deck at ff_hot (row powerdown_current)
    * - R19
      - M11's body on the power-on clear node forward-biases its drain and
        charges the clear node to 0.38 V within 1 us of vcore rising; vcore
        ramped from 0 V in 10 us, rst_n rises at vcore = 0.53 V, and ramps
        slower than about 4 us get no reset
      - medium
-     - open, not built yet: body to vcore and a detector that holds rst_n
-       until vcore is in its operating range
-     - not yet: the cycle bench brings vcore back in 1 us, not slowly
+     - fixed: M11's body on vcore and a level detector on vcore (M9 against
+       R2) ahead of the delay (doc/failures/power-on-clear-bypass.rst);
+       rst_n rises at vcore 0.82 to 0.90 V on 1 ms ramps
+     - vcore_ramp deck (own row vcore_release, 0.75 to 1.0 V)
    * - R20
      - the loop bench breaks at the divider input, where vref's other loads
        leave further loops closed, so voltage and current injection disagree
        and no phase margin is read
      - medium
-     - open, not built yet: a break that the whole loop passes, checked
-       against the step response
-     - row loop_stability (open)
+     - fixed: the bandgap has a sense pin that every feedback path passes,
+       and the loop deck breaks there with double injection and checks the
+       closed-loop step (0% overshoot for 85 to 89 degrees)
+     - loop deck (row loop_stability) at every corner
    * - R21
      - the cycle bench at tt runs about 24 min; 400 separate HBT units cost
        3.0 ms per Newton iteration against 1.25 ms with two instances
        carrying m
      - medium
-     - open, not built yet: fewer units at sigma(vref) of at most 0.45%,
-       steps that follow the signals, summed simulation time of a sign-off
-       run within 100 minutes
-     - CI wall time, named in the README
+     - partly fixed: 144 units (72 and 72); sigma(vref) 0.514% and a
+       residual after the 27 C trim of 0.106% at -40 C and 0.164% at 125 C
+       (make bandgap-mismatch), above the 0.45% aimed at, because the 8 to 1
+       mirror and the resistor ratios add to the HBTs' part; bench steps
+       follow the signals; times in the README
+     - make bandgap-mismatch (doc/bandgap_mismatch.rst); run G's summed
+       ngspice time in the README
+   * - R22
+     - the core current does not show that vref is valid at low VDD; ss_hot,
+       VDD 1.64 V, I_B at 73% with vref 36% low; on a 100 us ramp ready
+       rises at VDD 1.49 V with vref at 0.663 V (the first schematic: 1.95 V
+       and 21% low at tt)
+     - high
+     - fixed: a replica of an Mpa unit into a replica of Mo on vref clears
+       the delay while the mirror is out of headroom (doc/failures/ready-
+       headroom.rst); ready falls at 2.41 to 2.57 V and rises at 2.44 to 2.60
+       V with vref within 0.5%
+     - startup deck, 100 us ramp (own row ready_after_settle); slowramp deck
+       (own row reset_held_slow)
+   * - R23
+     - at ff_hot ready's delay is shorter than vref's settling to 1%: 10 us
+       ramp, ready with vref 2.0% low
+     - medium
+     - fixed: kick threshold raised to 59 to 71% of the core current and Cd
+       24 um square (doc/failures/ready-delay-hot.rst); vref within 0.53% at
+       ready at every corner
+     - startup deck (own row ready_after_settle)
+   * - R24
+     - ready's switching disturbs vref when the copies on dm leave
+       saturation: tt, 10 us ramp, 9 mV dip at 12.9 us
+     - medium to low
+     - fixed in part: the copies Mkp and Mch are 5 um2 and 2.5 um2 instead
+       of 20 um2, and Mch charges Cd without a latch; not measured on its own
+     - startup deck (vref within 0.53% when ready rises)
+   * - R25
+     - rejection of 1 MHz supply ripple is 29 to 30 dB with 2 pF of Cc; the
+       mirror node does not track VDD
+     - low
+     - fixed: 3.7 pF of Cc, 150 fF from dm to VDD, Mo 4 um long
+     - psrr deck (own row psrr_1mhz)
+   * - R26
+     - a 0.87 tap and vref = 1.2 V cannot both hold, vref 1.162 to 1.186 V
+     - low
+     - fixed: Rt of 136 um against Rb of 800 um (tap 0.855) for 1.200 V at
+       tt
+     - drift deck (vref at 27 C)
+   * - R27
+     - the HBTs run at 44 to 52 nA and 5 to 6 nA per unit, Vbe near 0.58 V,
+       below the kit model's stated Vbe range of 0.65 to 0.96 V
+     - low
+     - not fixed: denser units would need fewer of them or more current,
+       and both cost mismatch or budget; drift and curvature figures are
+       extrapolated by the model and say so here
+     - none
+   * - R28
+     - the mismatch budget leaves out the 8 to 1 PMOS mirror, 0.21% of vref
+       for each 1% of ratio error
+     - low
+     - measured: with the mirror at four times its area sigma(vref) fell
+       from 0.555% to 0.494% (first resistor widths), but the larger gates
+       slowed the start-up and the settling (with Cd 20 um square, ready
+       rose with vref 4.9% low at ff_hot), so the mirror stays at 20 um2 per
+       unit; the residual after the 27 C trim hardly moved
+     - make bandgap-mismatch (doc/bandgap_mismatch.rst)

@@ -1,41 +1,42 @@
-HBT arrays stall the transient
-==============================
+Runs stop with every node at NaN
+================================
 
-With the 16 and 384 separate npn13G2 units of the bandgap, ngspice stopped
-with 'timestep too small' on the first QB unit in many runs: during power-up
-at ff_cold, ff_hot and tt, and in some slow ramps hundreds of microseconds
-in. Tighter charge tolerance, more iterations per time point, the
-trapezoidal method and gmin stepping did not cure it. Replacing the 368-unit
-dummy HBT by a capacitor removed one source of the stall but not this one.
+Many transients stop with 'timestep too small'. At the moment of the stop
+every node of ngspice's solution is NaN (`set ngdebug` shows it), and the
+device or node that ngspice names (the first HBT unit, node vdd, node
+xdut.xshift.sense) is only the first that it checked.
 
-Not fixed yet. A few decks that had stalled ran through with reltol 1e-3
-and a 1 TOhm shunt from every node to ground (rshunt), but a whole sign-off
-run with those options lost 44 of 50 trip runs, against 24 of 50 in an
-earlier run at reltol 1e-4 on the bandgap that still had its dummy HBT, so
-the options stay at reltol 1e-4. Every row whose runs stall
-is listed as pending with this cause.
+First landing. With the 16 and 384 separate HBT units, the stops came during
+power-up in 27 of 50 trip runs and at ff_cold in every bench. The review of
+that landing found the start-up kick switching on and off 2 to 96 times at
+those moments (finding R13 of the design review). Tighter charge tolerance,
+more iterations, the trapezoidal method, gmin stepping and reltol 1e-3 with
+a 1 TOhm shunt did not cure it.
 
-Cause, found by the review of the first landing (finding R13 in the design
-review): the HBT unit is not where the run fails. In the power-up runs that
-the review reproduced, the start-up kick chatters at the moment of the stop:
-sat_n turns the kick on and off 2 to 96 times with steps near 0.3 ns, and
-the stc to st path does the same; every node of the solution turns to NaN
-and ngspice names the array's first unit, only because it comes first (with
-the units reordered, the name moved to another unit). The fix is a clean
-kick, with hysteresis or latched off once the core current is established;
-it is not built yet, and the rows that stall stay pending with this cause.
+Second bandgap. The kick is now continuous and has no gain stage, and the
+power-up stops are gone: every power-up of the startup, supply, stress,
+ramp, delay, psrr and step decks ran through at the five corners. Stops
+remain at other sharp events, each at a point where the solution had been
+taken in calm, even steps just before:
 
-Where the runs stop after the power-down fix (run E in the README, from its
-command logs and raw files; the raw files hold top-level nodes only):
+- The comparator's snap through its hysteresis loop on the trip bench's slow
+  ramps: 2 or 3 of 10 samples at tt with a 500 ns maximum step. A 100 ns
+  maximum step (the snap's time constant is near 1 us) gave 10 of 10, then
+  2 of 10 again once the 27 C window was widened to 140 mV.
+- The ready delay's latch (Mfb) at power-up, 14.2 us into the cycle bench's
+  first run at tt. Without the latch the same deck ran through; the latch
+  was removed, since the delay node only needs to rise.
+- Clock edges of the sequencer's flip-flops: the wake deck at ss_cold
+  (37.5 us) and the cycle bench at tt (322.5 us). The wake deck ran through
+  with the sequencer replaced by its pin load.
 
-- 27 of 50 trip runs stop 3 to 7 us into power-up, in the bandgap's HBT
-  array; every ff_cold run that powers up stops 5.8 us in, the same way.
-- The ss_cold cycle stops 0.47 us into the 2.7 to 3 V recovery step, with
-  vref pushed from 1.204 to 1.358 V as VDD rises: vref follows the supply
-  step, finding R15 in the design review.
-- The ss_hot 10 ms ramp stops at VDD 2.03 V with ready still low, where the
-  bandgap starts.
-- The wake bench's operating point does not converge at ss_cold; not traced.
-
-None of these is traced to a device yet; the bandgap repair of the next
-issue takes them up.
+What was tried on copies of the failing decks, to learn and not to adopt:
+any change that moves the currents (the HBT model's weak avalanche switched
+off, a Gummel-Poon stand-in for the HBT, the cascode replica 0.25 V higher)
+moved or removed the stop, and changes that leave the trajectory alone
+(substrate network, thermal node, knee current) stopped at the same
+picosecond. A larger gmin (1e-10) let the wake deck at ss_cold run through,
+which points at a node with almost no conductance; the trapezoidal method
+did not. The device that first turns NaN is not found yet. The project's
+options stay at method=gear and reltol 1e-4, and every row whose runs stop
+stands in signoff/pending with the place of its stop.
