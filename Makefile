@@ -9,7 +9,7 @@ SEQUENCER := build/rtl/wakeup_sequencer.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl test unit signoff run hysteresis-codes bandgap-mismatch clean
+.PHONY: all netlists rtl test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch clean
 
 all: netlists rtl
 
@@ -52,3 +52,7 @@ hysteresis-codes: all
 
 bandgap-mismatch: netlists
 	tclsh benches/bandgap_mismatch.tcl
+
+# ready over mismatch at the slowest corner for its current check
+startup-mismatch: all
+	signoff sim signoff/taut_rail.toml startup --corner ss_cold --samples 8 --out build/startup_mismatch

@@ -284,3 +284,9 @@ named in the README; single benches name their command.
        rose with vref 4.9% low at ff_hot), so the mirror stays at 20 um2 per
        unit; the residual after the 27 C trim hardly moved
      - make bandgap-mismatch (doc/bandgap_mismatch.rst)
+
+The review of the first landing also named lesser points, which the second
+bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1
+1 um, Mkn 3 um); it has no saturation detector, so no node of that kind
+floats in power-down; and Cc goes from drive to vss, so the kick can no
+longer pull vref below ground after pd release.
