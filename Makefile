@@ -6,6 +6,7 @@ export TMPDIR := /tmp
 LEAVES := bandgap bias trim_divider comparator level_shifter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SEQUENCER := build/rtl/wakeup_sequencer.spice
+COSIM := build/rtl/wakeup_sequencer.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -21,7 +22,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-rtl: $(SEQUENCER)
+rtl: $(SEQUENCER) $(COSIM)
 
 build/rtl/wakeup_sequencer.json: rtl/wakeup_sequencer.sv rtl/synth.ys
 	@mkdir -p $(@D)
@@ -29,6 +30,13 @@ build/rtl/wakeup_sequencer.json: rtl/wakeup_sequencer.sv rtl/synth.ys
 
 $(SEQUENCER): build/rtl/wakeup_sequencer.json tcl/netlist_spice.tcl
 	tclsh tcl/netlist_spice.tcl $< $@
+
+# the same cells as Icarus code, for d_cosim in the analog benches
+build/rtl/wakeup_sequencer_cells.v: build/rtl/wakeup_sequencer.json rtl/cosim.ys
+	yosys -q -s rtl/cosim.ys
+
+$(COSIM): build/rtl/wakeup_sequencer_cells.v benches/sequencer_cosim.v
+	iverilog -g2012 -o $@ -s sequencer_cosim benches/sequencer_cosim.v $<
 
 # what CI runs: the Tcl tests, then sign-off on every configuration
 test: all

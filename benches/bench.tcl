@@ -33,15 +33,17 @@ proc bench::header {corner temp} {
     return $text
 }
 
-# the cells, the macro, and either the sequencer's cell netlist (with the
-# kit's cells) or the stand-in that only loads its pins
+# the cells, the macro, and either the sequencer in Icarus (with the kit
+# cell on its output) or the stand-in that only loads its pins
 proc bench::includes {corner {with_sequencer 1}} {
     variable root
     variable stdcells
     set lines [list ".include \"[dict get $corner netlist]\""]
     lappend lines ".include \"$root/spice/taut_rail.spice\""
     if {$with_sequencer} {
-        lappend lines ".include \"$root/build/rtl/wakeup_sequencer.spice\""
+        set file [open [file join $root spice sequencer_cosim.spice]]
+        lappend lines [string map [list {$ROOT} $root] [read $file]]
+        close $file
         lappend lines ".include \"$stdcells\""
     } else {
         lappend lines ".include \"$root/benches/sequencer_load.spice\""
@@ -304,9 +306,5 @@ proc bench::clock {windows} {
     }
     set words {}
     foreach {time value} $points { lappend words [format %.9g $time] $value }
-    # the kit's flip-flops stop the transient at a clock edge ('timestep too
-    # small') unless charge and truncation error are held tighter than the
-    # defaults
-    set options ".option abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=3"
-    return "$options\nvclock clock_source 0 pwl([join $words " "])\nrclock clock_source clk 1k"
+    return "vclock clock_source 0 pwl([join $words " "])\nrclock clock_source clk 1k"
 }

@@ -1,7 +1,7 @@
 * taut_rail wake-up after power-down release
 
 .include ../spice/taut_rail.spice
-.include ../build/rtl/wakeup_sequencer.spice
+.include ../spice/sequencer_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 rsupply supply vdd 2
@@ -24,9 +24,6 @@ vvcore vcore 0 pwl(0 0 5u {vcore})
 
 * the clock starts at pd release, since the sequencer is held in reset before
 
-* the kit's flip-flops stop the transient at a clock edge ('timestep too
-* small') unless charge and truncation error are held tighter than the defaults
-.option abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=3
 vclock clock_source 0 pulse(0 {vcore} 20.5u 5n 5n 495n 1u)
 rclock clock_source clk 1k
 
