@@ -14,6 +14,6 @@ release, and the delay node reaches the delay inverter's threshold 2.6 us
 later, while vref settles on the loop's time constant of about 1 us.
 
 Fix: Mch, which charges the delay capacitor, is 8 um long instead of 5 um,
-so the delay is 1.6 times longer. vref is within 0.15% at ready in this
+so the delay is 1.6 times longer. vref is 0.07% low at ready in this
 case, rst_n stays below 21 uV through the band, and the wake-up at ss_cold
 grew from 19.5 us to 22.5 us against the 25 us limit.
