@@ -9,10 +9,12 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 xbias vdd 0 pd ib_cmp ib_bg bias
 xbandgap vdd 0 pd ib_bg vref loop_load ready bandgap
-* sense_core sits in power-down, where its input gate still loads vref: with
-* the divider on, the operating point at ff_cold fails on a singular matrix in
-* the resistor string
-xsense vdd 0 vdd ready 0 0 0 0 vref ib_cmp vdd_ok sense_core
+* the comparator's input gate, 14 fF in power-down, stands in for sense_core:
+* powered down, its stack nodes float and Newton fails at ss_cold, and after the
+* transient operating point that ngspice falls back on the HBTs' small-signal
+* model is wrong (a lone npn13G2 loses 10% of its gm) and this loop reads 180
+* degrees; powered up, the operating point fails at ff_cold
+xcomparator_gate vref 0 cparasitic C=14f
 
 * the powered-up state as a start for the operating point, which gmin and
 * source stepping miss at ff_cold without it
