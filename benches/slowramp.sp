@@ -24,7 +24,7 @@ vclk clk 0 0
 
 .control
 save v(vdd) v(rst_n) v(xdut.vdd_ok)
-tran 1u 22m 0 500n
+tran 1u 22m 0 1u
 
 meas tran falling_trip_v find v(vdd) when v(xdut.vdd_ok)=1.0 fall=1 td=10.016m
 meas tran rising_trip_v find v(vdd) when v(xdut.vdd_ok)=1.0 rise=1 td=10.716m
