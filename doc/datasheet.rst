@@ -62,11 +62,13 @@ low also shorts the four units at the bottom of the string, so VDD must rise
 by the hysteresis before reset is released again.
 
 The comparator holds vdd_ok low until the bandgap asserts ready, and ready
-waits until vref is in regulation and settled. rst_n is therefore low
-whenever the supply is absent or starved. A power-on clear on vcore holds
-rst_n low while the core rail rises. After rst_n rises, the sequencer
-synchronises the release over two clock edges and counts eight more before
-valid rises.
+waits until vref is in regulation and settled. rst_n is therefore low whenever
+the supply is absent or starved. The level shifter takes ready through two hv
+inverters whose threshold lies at 0.59 to 0.68 of VDD over the corners, so
+rst_n is released only once ready is well above half of VDD. A power-on clear
+on vcore holds rst_n low while the core rail rises. After rst_n rises, the
+sequencer synchronises the release over two clock edges and counts eight more
+before valid rises.
 
 pd high opens the divider at its VDD end, clamps the tap to vss, switches off
 the bias generator and the bandgap, and forces vdd_ok and ready low. Only

@@ -10,9 +10,34 @@ C {devices/iopin.sym} -500 -320 0 0 {name=p3 lab=vcore}
 C {devices/ipin.sym} -500 -280 0 0 {name=p4 lab=vdd_ok}
 C {devices/ipin.sym} -500 -240 0 0 {name=p5 lab=ready}
 C {devices/opin.sym} -500 -200 0 0 {name=p6 lab=rst_n}
+T {ready input} -1100 -760 0 0 0.3 0.3 {}
+T {ready straight on M2 would release rst_n at about one threshold over vss, well
+below vdd/2 at the fast corner. These two inverters move the release above vdd/2.} -1100 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 -400 0 0 {name=M25 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1080 -370 0 0 {name=l111 sig_type=std_logic lab=ready_n}
+C {devices/lab_pin.sym} -1120 -400 0 0 {name=l112 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} -1080 -430 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1080 -400 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 -200 0 0 {name=M24 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1080 -230 0 0 {name=l115 sig_type=std_logic lab=ready_n}
+C {devices/lab_pin.sym} -1120 -200 0 0 {name=l116 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} -1080 -170 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1080 -200 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {M24, M25: pmos far stronger, threshold 0.59 to 0.68 of vdd} -1140 -140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 -400 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -780 -370 0 0 {name=l119 sig_type=std_logic lab=ready_buffered}
+C {devices/lab_pin.sym} -820 -400 0 0 {name=l120 sig_type=std_logic lab=ready_n}
+C {devices/lab_pin.sym} -780 -430 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -780 -400 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 -200 0 0 {name=M26 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -780 -230 0 0 {name=l123 sig_type=std_logic lab=ready_buffered}
+C {devices/lab_pin.sym} -820 -200 0 0 {name=l124 sig_type=std_logic lab=ready_n}
+C {devices/lab_pin.sym} -780 -170 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -780 -200 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {M26, M27: restore the polarity and drive M2} -840 -140 0 0 0.15 0.15 {}
 T {crossing} -100 -760 0 0 0.3 0.3 {}
-T {vdd has no device in this cell. The hv stack is the only path from the vdd
-domain, so rst_n stays low whenever vdd_ok or ready is low or vdd is absent.} -100 -860 0 0 0.2 0.2 {}
+T {vdd supplies only the two inverters on ready. The hv stack is the only path from
+the vdd domain, so rst_n stays low whenever vdd_ok or ready is low or vdd is absent.} -100 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=vdd_ok}
@@ -21,7 +46,7 @@ C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {far stronger than the pull-up at the lowest vdd_ok} -20 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l5 sig_type=std_logic lab=stack}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=ready_buffered}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matches M1} -20 150 0 0 0.15 0.15 {}
