@@ -96,32 +96,12 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l50 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {2 uA capacity, several times the stack current} 1180 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=M13 l=20u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -570 0 0 {name=l53 sig_type=std_logic lab=weak1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=M13 l=100u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l53 sig_type=std_logic lab=unbiased}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=M14 l=20u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -470 0 0 {name=l57 sig_type=std_logic lab=weak2}
-C {devices/lab_pin.sym} 1180 -500 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -530 0 0 {name=l59 sig_type=std_logic lab=weak1}
-C {devices/lab_pin.sym} 1220 -500 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M15 l=20u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -370 0 0 {name=l61 sig_type=std_logic lab=weak3}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -430 0 0 {name=l63 sig_type=std_logic lab=weak2}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=M16 l=20u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -270 0 0 {name=l65 sig_type=std_logic lab=weak4}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -330 0 0 {name=l67 sig_type=std_logic lab=weak3}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=M17 l=20u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l69 sig_type=std_logic lab=unbiased}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -230 0 0 {name=l71 sig_type=std_logic lab=weak4}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {M13 to M17: minimum width, 100 um of length in all} 1260 -140 0 0 0.15 0.15 {}
+T {M13: minimum width, one 100 um gate with no inner nodes} 1260 -140 0 0 0.15 0.15 {}
 T {enable and output} 1600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=M19 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -370 0 0 {name=l73 sig_type=std_logic lab=pd_n}

@@ -50,22 +50,12 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=ready_buffer
 C {devices/lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matches M1} -20 150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -570 0 0 {name=l9 sig_type=std_logic lab=weak2}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -630 0 0 {name=l11 sig_type=std_logic lab=vcore}
-C {devices/lab_pin.sym} 20 -600 0 0 {name=l12 sig_type=std_logic lab=vcore}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=M4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -450 0 0 {name=l13 sig_type=std_logic lab=weak1}
-C {devices/lab_pin.sym} -20 -480 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -510 0 0 {name=l15 sig_type=std_logic lab=weak2}
-C {devices/lab_pin.sym} 20 -480 0 0 {name=l16 sig_type=std_logic lab=vcore}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M3 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l17 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} -20 -360 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -390 0 0 {name=l19 sig_type=std_logic lab=weak1}
+C {devices/lab_pin.sym} 20 -390 0 0 {name=l19 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 20 -360 0 0 {name=l20 sig_type=std_logic lab=vcore}
-T {M3 to M5: 30 um of length for 0.2 uA, fast enough to lift sense in 30 ns} 40 -300 0 0 0.15 0.15 {}
+T {M3: 30 um of length in one gate for 0.2 uA, fast enough to lift sense in 30 ns} 40 -300 0 0 0.15 0.15 {}
 T {output} 600 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l21 sig_type=std_logic lab=held}
