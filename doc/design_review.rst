@@ -16,8 +16,10 @@ The bandgap was then given a second architecture (equal HBT arrays at a
 current-density ratio of 8, an NMOS follower output, a continuous start-up
 kick), and its plan went with the specification to a reviewer who had no
 part in it, who added R22 to R28 from small decks of its own at the five
-corners, with ideal bias currents and no mismatch. Run G is the sign-off run
-named in the README; single benches name their command.
+corners, with ideal bias currents and no mismatch. The sign-off runs H to J
+of the issue that built those repairs added R29 to R34 from their own
+stops and violations. Run J is the sign-off run named in the README; single
+benches name their command.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +286,60 @@ named in the README; single benches name their command.
        rose with vref 4.9% low at ff_hot), so the mirror stays at 20 um2 per
        unit; the residual after the 27 C trim hardly moved
      - make bandgap-mismatch (doc/bandgap_mismatch.rst)
+   * - R29
+     - the kit's flip-flop stops ngspice's transient at clock edges with
+       every node NaN; in run H the wake deck at ss_cold stopped at 37.5 us
+       and the cycle bench at four corners, and one sg13g2_dfrbpq_1 in a
+       toggle deck stops on its own at mos ss and ff
+     - high
+     - the analog benches run the mapped cells in Icarus inside ngspice
+       (d_cosim) with their pin loads and a kit buffer on valid; the
+       tolerance options of the clocked benches are gone
+       (doc/failures/kit-flip-flop-stall.rst)
+     - wake deck and cycle bench at the five corners, run J
+   * - R30
+     - rst_n is released while ready is still below VDD/2: ff_hot, ready
+       at 1.68 V, because ready drives the stack device XM2 directly and
+       switches it near one threshold
+     - high
+     - two hv inverters on ready (M24 to M27), the first with a strong
+       PMOS; release at 0.59 to 0.68 of VDD over the corners (level shifter
+       deck, 10 us ramp)
+     - cycle bench (rows function_typical and function), run J
+   * - R31
+     - pd released inside the hysteresis band at ff_hot: ready rises with
+       vref 0.95% low at VDD 2.86 V, the rising trip point sits level with
+       VDD, and rst_n pulses high for 21 ns
+     - high
+     - Mch is 8 um long, so the ready delay is 1.6 times longer; vref is
+       0.07% low at ready in that case (doc/failures/ready-before-
+       settle.rst)
+     - cycle bench (rst_n after each release near the trip point), startup
+       deck (own row ready_after_settle), wake deck, run J
+   * - R32
+     - the loop deck's operating point at ss_cold falls back to ngspice's
+       transient operating point, since the powered-down comparator has no
+       Newton solution, and the HBTs linearised there read the return ratio
+       at 180 degrees
+     - medium
+     - the loop deck loads vref with the comparator's input gate (14 fF)
+       in place of the powered-down sense_core, so every corner linearises
+       at a Newton solution
+     - loop deck (row loop_stability) at the five corners, run J
+   * - R33
+     - the comparator's weak pull-up, five 0.45/20 um PMOS in series, has
+       inner nodes that jump by up to 0.47 V a step near VDD = 1 V; the
+       stress deck at ff_cold stopped in 4 of 48 power-ups
+     - medium
+     - one 0.45/100 um PMOS (0 of 48), and one 0.15/30 um lv PMOS for the
+       level shifter's string (doc/failures/weak-string-stall.rst)
+     - stress deck at the five corners, run J
+   * - R34
+     - stops that remain, not traced to a device: trip decks at the
+       comparator's snap, the ramp and slowramp decks at single corners
+     - medium
+     - none yet
+     - signoff/pending, from run J
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1

@@ -56,6 +56,11 @@ C {devices/lab_pin.sym} -20 -360 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l19 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 20 -360 0 0 {name=l20 sig_type=std_logic lab=vcore}
 T {M3: 30 um of length in one gate for 0.2 uA, fast enough to lift sense in 30 ns} 40 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -360 0 0 {name=C3 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -390 0 0 {name=l201 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} 200 -330 0 0 {name=l202 sig_type=std_logic lab=sense}
+T {C3: 20 fF lifts sense with vcore, so a core rail that returns while the stack is off} 230 -420 0 0 0.15 0.15 {}
+T {finds reset asserted before M3 can pull} 230 -400 0 0 0.15 0.15 {}
 T {output} 600 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l21 sig_type=std_logic lab=held}
