@@ -17,8 +17,8 @@ current-density ratio of 8, an NMOS follower output, a continuous start-up
 kick), and its plan went with the specification to a reviewer who had no
 part in it, who added R22 to R28 from small decks of its own at the five
 corners, with ideal bias currents and no mismatch. The sign-off runs H to J
-of the issue that built those repairs added R29 to R34 from their own
-stops and violations. Run J is the sign-off run named in the README; single
+of the issue that built those repairs added R29 to R36 from their own
+stops and violations. Run K is the sign-off run named in the README; single
 benches name their command.
 
 .. list-table::
@@ -145,7 +145,7 @@ benches name their command.
        convergence.rst)
      - every power-up of the startup, supply, stress, ramp, delay, psrr and
        step decks at the five corners; the stops that remain are listed in
-       signoff/pending from run G
+       signoff/pending from run K
    * - R14
      - vcas is pinned near VDD at low supply, so the HBT collectors sit
        below their bases: 100 us ramp at ff_cold, Vbc +0.42 V on QB and
@@ -187,8 +187,9 @@ benches name their command.
      - fixed: one comparator for kick and ready, a copy of the QB current
        against 59 to 71% of it from the bias current, so the core current
        exceeds the threshold by 41 to 69% at every corner; Mkn is 66 um2
-     - startup deck at every corner (ready 5.7 to 10.0 us after pd release);
-       not yet sampled over mismatch at ss_cold
+     - startup deck at every corner; make startup-mismatch, 8 samples at
+       ss_cold, ready 6.69 to 6.94 us after pd release in every sample, vref
+       within 0.018% at ready
    * - R18
      - 1.45 uA in power-down: Mhp's gate is vref, which is 0 V in pd, so Mhp
        is fully on while Mhd clamps its drain to vss; tt and ff_hot
@@ -226,9 +227,11 @@ benches name their command.
        residual after the 27 C trim of 0.106% at -40 C and 0.164% at 125 C
        (make bandgap-mismatch), above the 0.45% aimed at, because the 8 to 1
        mirror and the resistor ratios add to the HBTs' part; bench steps
-       follow the signals; times in the README
-     - make bandgap-mismatch (doc/bandgap_mismatch.rst); run G's summed
-       ngspice time in the README
+       follow the signals and the sequencer's cells run in Icarus (R29); the
+       cycle bench at tt takes 2 min 21 s against 19 min before on this
+       machine, and run K 64.6 summed CPU minutes
+     - make bandgap-mismatch (doc/bandgap_mismatch.rst); the README's times
+       of the cycle bench, run K and CI
    * - R22
      - the core current does not show that vref is valid at low VDD; ss_hot,
        VDD 1.64 V, I_B at 73% with vref 36% low; on a 100 us ramp ready
@@ -246,14 +249,14 @@ benches name their command.
        ramp, ready with vref 2.0% low
      - medium
      - fixed: kick threshold raised to 59 to 71% of the core current and Cd
-       24 um square (doc/failures/ready-delay-hot.rst); vref within 0.53% at
-       ready at every corner
+       24 um square (doc/failures/ready-delay-hot.rst), Mch 8 um long (R31);
+       vref within 0.28% at ready at every corner in run K
      - startup deck (own row ready_after_settle)
    * - R24
      - ready's switching disturbs vref when the copies on dm leave
        saturation: tt, 10 us ramp, 9 mV dip at 12.9 us
      - medium to low
-     - fixed in part: the copies Mkp and Mch are 5 um2 and 2.5 um2 instead
+     - fixed in part: the copies Mkp and Mch are 5 um2 and 4 um2 instead
        of 20 um2, and Mch charges Cd without a latch; not measured on its own
      - startup deck (vref within 0.53% when ready rises)
    * - R25
@@ -296,7 +299,7 @@ benches name their command.
        (d_cosim) with their pin loads and a kit buffer on valid; the
        tolerance options of the clocked benches are gone
        (doc/failures/kit-flip-flop-stall.rst)
-     - wake deck and cycle bench at the five corners, run J
+     - wake deck and cycle bench at the five corners, run K
    * - R30
      - rst_n is released while ready is still below VDD/2: ff_hot, ready
        at 1.68 V, because ready drives the stack device XM2 directly and
@@ -305,7 +308,7 @@ benches name their command.
      - two hv inverters on ready (M24 to M27), the first with a strong
        PMOS; release at 0.59 to 0.68 of VDD over the corners (level shifter
        deck, 10 us ramp)
-     - cycle bench (rows function_typical and function), run J
+     - cycle bench (rows function_typical and function), run K
    * - R31
      - pd released inside the hysteresis band at ff_hot: ready rises with
        vref 0.95% low at VDD 2.86 V, the rising trip point sits level with
@@ -315,7 +318,7 @@ benches name their command.
        0.07% low at ready in that case (doc/failures/ready-before-
        settle.rst)
      - cycle bench (rst_n after each release near the trip point), startup
-       deck (own row ready_after_settle), wake deck, run J
+       deck (own row ready_after_settle), wake deck, run K
    * - R32
      - the loop deck's operating point at ss_cold falls back to ngspice's
        transient operating point, since the powered-down comparator has no
@@ -325,7 +328,7 @@ benches name their command.
      - the loop deck loads vref with the comparator's input gate (14 fF)
        in place of the powered-down sense_core, so every corner linearises
        at a Newton solution
-     - loop deck (row loop_stability) at the five corners, run J
+     - loop deck (row loop_stability) at the five corners, run K
    * - R33
      - the comparator's weak pull-up, five 0.45/20 um PMOS in series, has
        inner nodes that jump by up to 0.47 V a step near VDD = 1 V; the
@@ -333,13 +336,32 @@ benches name their command.
      - medium
      - one 0.45/100 um PMOS (0 of 48), and one 0.15/30 um lv PMOS for the
        level shifter's string (doc/failures/weak-string-stall.rst)
-     - stress deck at the five corners, run J
+     - stress deck at the five corners, run K
    * - R34
      - stops that remain, not traced to a device: trip decks at the
        comparator's snap, the ramp and slowramp decks at single corners
      - medium
      - none yet
-     - signoff/pending, from run J
+     - signoff/pending, from run K
+   * - R35
+     - vcore returns in 1 us while ready is low (cycle bench, ss_cold,
+       367.5 us): M3 cannot lift sense at vcore near 0.5 V, and rst_n
+       follows vcore to 0.57 V
+     - high
+     - C3, 20 fF from sense to vcore, lifts sense with the rail
+       (doc/failures/core-rail-return.rst); rst_n below 0.8 mV in the same
+       deck
+     - cycle bench at the five corners, run K
+   * - R36
+     - the power-on clear keeps 0.32 V on its capacitor through a 16 us
+       vcore dropout, which reads as powered once vcore passes about 0.5 V;
+       with ready and vdd_ok high the release on the returning rail rests
+       on the clear alone
+     - medium
+     - not fixed yet; a discharge path for clear while vcore is low is
+       needed, and a vcore dropout with ready high belongs in the cycle
+       bench
+     - none yet
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1

@@ -40,3 +40,13 @@ which points at a node with almost no conductance; the trapezoidal method
 did not. The device that first turns NaN is not found yet. The project's
 options stay at method=gear and reltol 1e-4, and every row whose runs stop
 stands in signoff/pending with the place of its stop.
+
+Repairs since. The sequencer's flip-flops stop ngspice on their own
+(kit-flip-flop-stall.rst), and the analog benches now run those cells in
+Icarus. The comparator's and the level shifter's weak pull-up strings had
+inner nodes that jumped at low VDD and were part of the power-up stops
+(weak-string-stall.rst); each is one long device now. In run K every deck
+ran to its end at the five corners except three trimmed trip runs (ff_cold
+samples 2 and 4, ss_cold sample 1), each stopped with VDD at the trip point
+as the comparator switches, and the ripple deck at ss_cold, stopped 1.8 us
+into its power-up with VDD at 0.55 V. These four are not traced to a device.

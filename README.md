@@ -27,48 +27,54 @@ reset is released.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn and no model
-is built yet). Run A is `bash .ci/run` on a clean clone of commit 5f81915
-(options reltol 1e-4), 2026-12-25, 2121 s. Run B is the same command on commit
-5f4c8a6, whose options were reltol 1e-3 with a 1 TOhm node shunt. Runs C1 to
-C3 are single benches on the schematic of commit 988b52b, which moved the
-bandgap's power-down switch (finding R18 of the design review), 2026-12-25:
-C1 `signoff sim signoff/taut_rail.toml supply --corner tt`, C2 the same at
-`--corner ff_hot`, C3 `signoff sim signoff/taut_rail.toml cycle --corner tt`
-(19 min). Run D is `bash .ci/run` on a clean clone of commit e690b09 (the
-same circuit), 2026-12-25, 33 min on 8 cores; it ended SIGNOFF FAIL because
-both ff_cold runs of the ramp bench stopped and row reset_held had no pending
-entry, which signoff/pending now holds. Many runs still stop in ngspice with
-'timestep too small', most in the bandgap's HBT array during power-up, which
-finding R13 of the design review traces to the chattering start-up kick
-(doc/failures/hbt-array-convergence.rst), so most rows are open and stand in
-signoff/pending.
+is built yet). Run K is `signoff run signoff/taut_rail.toml` on commit
+abcfc4e, 2026-12-25, on 8 cores: 8 min 25 s of wall time and 64.6 minutes
+of summed CPU time, almost all of it in ngspice. It ended SIGNOFF OPEN. The
+earlier runs H, I and J of the same command (commits f72c1d5, c2860f4 and
+1e12c15) are the ones that findings R29 to R35 of the design review come
+from. The mismatch rows sample 10 seeds at each corner.
 
-| row | limit | figure | source, run | status |
-|---|---|---|---|---|
-| trip_trimmed | 2.807 to 2.893 V | 2.829 to 2.894 V over 23 of 50 samples | schematic, D | open: runs stop; two ss_hot samples are up to 1.6 mV high |
-| trip_untrimmed | 2.7075 to 2.9925 V | 2.847 to 2.932 V over 23 of 50 samples | schematic, D | open: runs stop |
-| hysteresis | 40 to 80 mV | 55.6 to 57.5 mV over 23 of 50 samples | schematic, D | open: runs stop |
-| detection_delay | at most 5 us | 0 us at four corners (rst_n low 0.08 to 0.66 us before the crossing) | schematic, D | open: ff_cold stops |
-| reset_held | at most 0.12 V | 20.8 uV at ff_hot, worst of 8 runs | schematic, D | open: both ff_cold runs stop |
-| wakeup | at most 25 us | 13.5 to 16.5 us at tt, ss_hot and ff_hot | schematic, D | open: ss_cold and ff_cold stop |
-| flag_after_settle | at least 0 us | 6.2 to 7.4 us at tt, ss_hot and ff_hot | schematic, D | open: ss_cold and ff_cold stop |
-| active_current | at most 40 uA | 15.8 uA at tt (23.7 uA at ff_hot) | schematic, C1, C2 and D | met |
-| powerdown_current | at most 1 uA at ff_hot | 0.0099 uA at ff_hot (0.0012 uA at tt) | schematic, C1, C2 and D | met |
-| hbt_stress | at most 1.2 V | 1.134 V at ss_cold, worst of five corners | schematic, D | met |
-| function_typical | 0 violations | 0 at tt; power-down current 0.033 uA; rst_n below 0.8 mV after every pd release near the trip point | schematic, C3 and D | met |
-| function | 0 violations | 0 at tt and ff_hot; ss_cold, ss_hot and ff_cold stop | schematic, D | open |
-| loop_stability | at least 45 deg | not read (see pending) | schematic, D | open |
-| startup_bandgap | at most 25 us | 12.3 to 13.7 us at four corners | schematic, D | open: ff_cold stops |
-| startup_bias | at most 25 us | 10.0 to 17.7 us at four corners | schematic, D | open: ff_cold stops |
-| ready_after_settle (own) | at most 1% | 0.30 to 0.83% at four corners | schematic, D | open: ff_cold stops |
-| reset_held_slow (own) | at most 0.12 V | 20.8 uV at ff_hot, worst of tt, ss_cold and ff_hot | schematic, D | open: ss_hot and ff_cold stop |
-| ripple_shift (stretch) | -10 to 10 mV | 27.7 to 39.5 mV at tt, ss_hot and ff_hot | schematic, D | missed, recorded; ss_cold and ff_cold give no value |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| trip_trimmed | 2.807 to 2.893 V | 2.839 to 2.861 | 2.845 to 2.869 (9) | 2.847 to 2.867 | 2.853 to 2.871 (8) | 2.833 to 2.853 | open: 3 of 50 runs stop |
+| trip_untrimmed | 2.7075 to 2.9925 V | 2.829 to 2.869 | 2.851 to 2.893 (9) | 2.857 to 2.897 | 2.831 to 2.871 (8) | 2.813 to 2.853 | open: 3 of 50 runs stop |
+| hysteresis | 40 to 80 mV | 56.9 to 59.1 | 57.4 to 59.7 (9) | 56.9 to 59.2 | 57.5 to 58.7 (8) | 56.4 to 57.6 | open: 3 of 50 runs stop |
+| detection_delay | at most 5 us | 1.73 | 2.24 | 2.02 | 1.33 | 1.29 | met |
+| reset_held, 10 and 100 us ramps | at most 0.12 V | 0.07 uV | 0.01 uV | 0.82 uV | 0.06 uV | 20.8 uV | met |
+| wakeup | at most 25 us | 17.5 | 22.5 | 18.5 | 18.5 | 17.5 | met |
+| flag_after_settle | at least 0 us | 4.37 | 4.81 | 4.36 | 6.61 | 8.02 | met |
+| active_current | at most 40 uA | 16.7 | | | | | met |
+| powerdown_current | at most 1 uA at ff_hot | | | | | 0.0092 | met |
+| hbt_stress | at most 1.2 V | 0.873 | 0.988 | 0.727 | 1.000 | 0.732 | met |
+| function_typical | 0 violations | 0 | | | | | met |
+| function | 0 violations | 0 | 0 | 0 | 0 | 0 | met |
+| loop_stability | at least 45 deg | 87.1 | 85.6 | 85.5 | 89.3 | 89.3 | met |
+| startup_bandgap | at most 25 us | 12.3 | 14.2 | 14.7 | 11.2 | 11.0 | met |
+| startup_bias | at most 25 us | 10.1 | 10.2 | 10.0 | 10.1 | 10.0 | met |
+| reset_held_slow (own), 10 ms ramps | at most 0.12 V | 0.07 uV | 0.01 uV | 0.83 uV | 0.07 uV | 20.8 uV | met |
+| ready_after_settle (own) | at most 1% | 0.060 | 0.012 | 0.277 | 0.057 | 0.036 | met |
+| vcore_release (own) | 0.75 to 1.0 V | 0.847 | 0.878 | 0.861 | 0.822 | 0.903 | met |
+| vref_drift (own) | at most 0.4% | 0.263 | 0.336 | | 0.357 | | met |
+| psrr_1mhz (own) | at least 40 dB | 49.2 | 49.8 | 41.0 | 41.0 | 42.2 | met |
+| no_reset_on_steps (own) | 0 resets | 0 | 0 | 0 | 0 | 0 | met |
+| trip_trimmed_1pct (stretch) | 2.8215 to 2.8785 V | as trip_trimmed | | | | | met by the 47 runs that finish |
+| ripple_shift (stretch) | -10 to 10 mV | 4.07 | no figure | 4.08 | 4.51 | 4.59 | ss_cold stops |
 
-The bandgap's mismatch run (`make bandgap-mismatch`, 30 seeds at 27 C) gave
-sigma(vref) of 0.333% and a residual after the 27 C correction of 0.080% at
--40 C and 0.156% at 125 C (4.44 mV at VDD). It ran on the first cut of the
-bandgap, before its ready logic and the capacitor that replaced the dummy
-HBT were changed; vref's core is the same.
+Figures in brackets are sample counts where runs stopped. A blank cell is a
+corner that the row does not name. vref_drift runs its own temperatures, so
+its ss_cold and ff_cold columns stand for ss and ff at -40, 27 and 125 C.
+
+Over 8 mismatch samples at ss_cold (`make startup-mismatch`, 2026-12-25),
+ready rose 6.69 to 6.94 us after pd release in every sample, with vref
+within 0.018% of its final value. The bandgap's mismatch run (`make
+bandgap-mismatch`, doc/bandgap_mismatch.rst) gave sigma(vref) of 0.514% and a
+residual after the 27 C trim of 0.106% at -40 C and 0.164% at 125 C.
+
+The whole-circuit cycle bench at tt (`signoff sim signoff/taut_rail.toml
+cycle --corner tt`, alone on this 8-core machine) took 19 min on commit
+988b52b and 2 min 21 s on commit abcfc4e, which runs 144 HBT units in place
+of 400 and the sequencer's cells in Icarus. CI's time is in the closing
+figures below.
 
 ## Commands
 
@@ -78,23 +84,25 @@ HBT were changed; vref's core is the same.
 | `make test` | the tests that CI runs: the Tcl unit tests, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make hysteresis-codes` | hysteresis at trim codes 1000 and 0111 at -40 C and 125 C (recorded run) |
 | `make bandgap-mismatch` | vref over 30 mismatch seeds at 27 C and its residual at -40 C and 125 C after a 27 C correction (recorded run) |
+| `make startup-mismatch` | the startup bench over 8 mismatch samples at ss_cold, where ready's current check has least margin (recorded run) |
 
 The project needs `signoff`, the sign-off command installed on the machine,
-besides ngspice, xschem, Yosys with read_slang, Tcl with tcllib and the IHP
-SG13G2 kit under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is
+besides ngspice (with its Icarus Verilog bridge for d_cosim), Icarus
+Verilog, xschem, Yosys with read_slang, Tcl with tcllib and the IHP SG13G2
+kit under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is
 signed off. Until every row is met, `signoff run` ends SIGNOFF OPEN and the
 open items stand in signoff/pending, which CI prints. `.ci/run` installs Tcl,
-tcllib, ngspice and xschem from the distribution where the machine lacks
-them. No package named by the specification had to be replaced.
+tcllib, ngspice, xschem and Icarus Verilog from the distribution where the
+machine lacks them. No package named by the specification had to be replaced.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, the scripts that type out the divider string and the HBT arrays |
-| spice/ | sense_core and taut_rail |
-| rtl/ | wakeup_sequencer.sv and its Yosys script |
-| benches/ | command benches (Tcl) and the bandgap mismatch deck |
+| spice/ | sense_core, taut_rail, and the sequencer for the analog benches (its mapped cells in Icarus through d_cosim) |
+| rtl/ | wakeup_sequencer.sv, its Yosys script, and the script that turns the mapped netlist into Icarus code |
+| benches/ | plain ngspice decks, the two command benches (trip and cycle, Tcl) with their shared procedures, and the mismatch decks |
 | tcl/ | extraction library, trim script, netlist converter |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | Tcl tests and their cases |
