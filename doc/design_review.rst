@@ -200,8 +200,7 @@ benches name their command.
        node.rst); 0.0010 uA at tt and 0.0090 uA at ff_hot
      - supply deck at ff_hot (row powerdown_current), each block's share
        printed beside the total: bias 1.42 nA, bandgap 1.53 nA, sense_core
-       6.08 nA, level shifter 0.18 nA (signoff sim ... supply --corner
-       ff_hot, commit of this row)
+       6.08 nA, level shifter 0.18 nA (run L)
    * - R19
      - M11's body on the power-on clear node forward-biases its drain and
        charges the clear node to 0.38 V within 1 us of vcore rising; vcore

@@ -60,7 +60,10 @@ from. The mismatch rows sample 10 seeds at each corner.
 | trip_trimmed_1pct (stretch) | 2.8215 to 2.8785 V | as trip_trimmed | | | | | met by the 47 runs that finish |
 | ripple_shift (stretch) | -10 to 10 mV | 4.07 | no figure | 4.08 | 4.51 | 4.59 | ss_cold stops |
 
-Figures in brackets are sample counts where runs stopped. A blank cell is a
+In power-down at ff_hot the supply deck reads 1.42 nA in the bias cell,
+1.53 nA in the bandgap, 6.08 nA in sense_core and 0.18 nA in the level
+shifter (run L, below). Figures in brackets are sample counts where runs
+stopped. A blank cell is a
 corner that the row does not name. vref_drift runs its own temperatures, so
 its ss_cold and ff_cold columns stand for ss and ff at -40, 27 and 125 C.
 
