@@ -76,8 +76,11 @@ residual after the 27 C trim of 0.106% at -40 C and 0.164% at 125 C.
 The whole-circuit cycle bench at tt (`signoff sim signoff/taut_rail.toml
 cycle --corner tt`, alone on this 8-core machine) took 19 min on commit
 988b52b and 2 min 21 s on commit abcfc4e, which runs 144 HBT units in place
-of 400 and the sequencer's cells in Icarus. CI's time is in the closing
-figures below.
+of 400 and the sequencer's cells in Icarus. Run L is `bash .ci/run` on a
+clean clone of commit 8e24c9f with an empty HOME, 2026-12-25, on 8 cores: 9
+min 13 s of wall time and 69.6 minutes of summed CPU time (ngspice, with the
+netlisting, synthesis and Tcl tests besides). It ended SIGNOFF OPEN with
+the same figures and stops as run K.
 
 ## Commands
 
