@@ -46,7 +46,11 @@ Repairs since. The sequencer's flip-flops stop ngspice on their own
 Icarus. The comparator's and the level shifter's weak pull-up strings had
 inner nodes that jumped at low VDD and were part of the power-up stops
 (weak-string-stall.rst); each is one long device now. In run K every deck
-ran to its end at the five corners except three trimmed trip runs (ff_cold
-samples 2 and 4, ss_cold sample 1), each stopped with VDD at the trip point
-as the comparator switches, and the ripple deck at ss_cold, stopped 1.8 us
-into its power-up with VDD at 0.55 V. These four are not traced to a device.
+ran to its end at the five corners except three trimmed trip runs and the
+ripple deck at ss_cold. ff_cold samples 2 and 4 stopped in a 100 ns step at
+the deck's maximum, as the comparator's output stage began to switch on the
+falling ramp. ss_cold sample 1 stopped on the rising ramp after the
+comparator had switched, 2 ns after ngspice had cut its step, with VDD
+dipping by 0.1 mV. The ripple deck stopped 1.8 us into its power-up with VDD
+at 0.55 V, again in a step at the maximum (500 ns). These four are not
+traced to a device.
