@@ -220,8 +220,10 @@ proc bench::trim_trips {corner name temp untrimmed code trimmed} {
     set body [join [list [includes $corner 0] [macro] {*}$pins \
         "vpd pd_source 0 0" "rpd pd_source pd 1k" "vvcore vcore 0 {vcore}" "vclk clk 0 0" \
         [pwl vsupply supply 0 $ramp]] \n]
+    # 50 ns steps, so that the comparator's output edge is not taken in one
+    # step: at 100 ns ngspice stopped there in 2 of 16 ramps at ff_cold
     run $corner $name $temp $body \
-        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 50n [format %.4g $at] 0 100n" "write $name.raw"] \n]
+        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 50n [format %.4g $at] 0 50n" "write $name.raw"] \n]
     set raw [extract::read_raw [file join $dir $name.raw]]
     dict create untrimmed [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $first] \
         fall [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $second] \

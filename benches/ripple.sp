@@ -28,7 +28,9 @@ vclk clk 0 0
 
 .control
 save v(ramp) v(xdut.vdd_ok)
-tran 10n 126u 0 500n
+* 200 ns steps through the power-up: at 500 ns ngspice stopped at VDD near
+* 0.55 V in 7 of 12 ramps at ss_cold
+tran 10n 126u 0 200n
 meas tran plain_trip_v find v(ramp) when v(xdut.vdd_ok)=1.0 fall=1 td=56u
 
 let top = plain_trip_v + 0.15

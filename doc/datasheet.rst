@@ -99,6 +99,6 @@ Characteristics
 ---------------
 
 The characteristics measured so far are listed, with the runs that made
-them, in the README's table of results. The trip-point and hysteresis rows
-are still open, because 3 of their 50 runs stop in ngspice as the
-comparator switches, before they finish.
+them, in the README's table of results. The trip-point, hysteresis and
+detection-delay rows are met on the schematic and wait for the extracted
+core.

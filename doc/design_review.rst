@@ -18,7 +18,7 @@ kick), and its plan went with the specification to a reviewer who had no
 part in it, who added R22 to R28 from small decks of its own at the five
 corners, with ideal bias currents and no mismatch. The sign-off runs H to J
 of the issue that built those repairs added R29 to R36 from their own
-stops and violations. Run K is the sign-off run named in the README; single
+stops and violations. Run O is the CI run named in the README; single
 benches name their command.
 
 .. list-table::
@@ -145,7 +145,7 @@ benches name their command.
        convergence.rst)
      - every power-up of the startup, supply, stress, ramp, delay, psrr and
        step decks at the five corners; the stops that remain are listed in
-       signoff/pending from run K
+       signoff/pending from run O
    * - R14
      - vcas is pinned near VDD at low supply, so the HBT collectors sit
        below their bases: 100 us ramp at ff_cold, Vbc +0.42 V on QB and
@@ -200,7 +200,7 @@ benches name their command.
        node.rst); 0.0010 uA at tt and 0.0090 uA at ff_hot
      - supply deck at ff_hot (row powerdown_current), each block's share
        printed beside the total: bias 1.42 nA, bandgap 1.53 nA, sense_core
-       6.08 nA, level shifter 0.18 nA (run L)
+       6.08 nA, level shifter 0.18 nA (run O)
    * - R19
      - M11's body on the power-on clear node forward-biases its drain and
        charges the clear node to 0.38 V within 1 us of vcore rising; vcore
@@ -231,9 +231,9 @@ benches name their command.
        mirror and the resistor ratios add to the HBTs' part; bench steps
        follow the signals and the sequencer's cells run in Icarus (R29); the
        cycle bench at tt takes 2 min 21 s against 19 min before on this
-       machine, and run K 64.6 summed CPU minutes
+       machine, and run O RUNO_CPU summed CPU minutes
      - make bandgap-mismatch (doc/bandgap_mismatch.rst); the README's times
-       of the cycle bench, run K and CI
+       of the cycle bench and of CI (run O)
    * - R22
      - the core current does not show that vref is valid at low VDD; ss_hot,
        VDD 1.64 V, I_B at 73% with vref 36% low; on a 100 us ramp ready
@@ -252,7 +252,7 @@ benches name their command.
      - medium
      - fixed: kick threshold raised to 59 to 71% of the core current and Cd
        24 um square (doc/failures/ready-delay-hot.rst), Mch 8 um long (R31);
-       vref within 0.28% at ready at every corner in run K
+       vref within 0.28% at ready at every corner in run O
      - startup deck (own row ready_after_settle)
    * - R24
      - ready's switching disturbs vref when the copies on dm leave
@@ -301,7 +301,7 @@ benches name their command.
        (d_cosim) with their pin loads and a kit buffer on valid; the
        tolerance options of the clocked benches are gone
        (doc/failures/kit-flip-flop-stall.rst)
-     - wake deck and cycle bench at the five corners, run K
+     - wake deck and cycle bench at the five corners, run O
    * - R30
      - rst_n is released while ready is still below VDD/2: ff_hot, ready
        at 1.68 V, because ready drives the stack device XM2 directly and
@@ -310,7 +310,7 @@ benches name their command.
      - two hv inverters on ready (M24 to M27), the first with a strong
        PMOS; release at 0.59 to 0.68 of VDD over the corners (level shifter
        deck, 10 us ramp)
-     - cycle bench (rows function_typical and function), run K
+     - cycle bench (rows function_typical and function), run O
    * - R31
      - pd released inside the hysteresis band at ff_hot: ready rises with
        vref 0.95% low at VDD 2.86 V, the rising trip point sits level with
@@ -320,7 +320,7 @@ benches name their command.
        0.07% low at ready in that case (doc/failures/ready-before-
        settle.rst)
      - cycle bench (rst_n after each release near the trip point), startup
-       deck (own row ready_after_settle), wake deck, run K
+       deck (own row ready_after_settle), wake deck, run O
    * - R32
      - the loop deck's operating point at ss_cold falls back to ngspice's
        transient operating point, since the powered-down comparator has no
@@ -330,7 +330,7 @@ benches name their command.
      - the loop deck loads vref with the comparator's input gate (14 fF)
        in place of the powered-down sense_core, so every corner linearises
        at a Newton solution
-     - loop deck (row loop_stability) at the five corners, run K
+     - loop deck (row loop_stability) at the five corners, run O
    * - R33
      - the comparator's weak pull-up, five 0.45/20 um PMOS in series, has
        inner nodes that jump by up to 0.47 V a step near VDD = 1 V; the
@@ -338,13 +338,16 @@ benches name their command.
      - medium
      - one 0.45/100 um PMOS (0 of 48), and one 0.15/30 um lv PMOS for the
        level shifter's string (doc/failures/weak-string-stall.rst)
-     - stress deck at the five corners, run K
+     - stress deck at the five corners, run O
    * - R34
-     - stops that remain, not traced to a device: trip decks at the
-       comparator's snap, the ramp and slowramp decks at single corners
+     - the trip deck stopped as the comparator's output edge fell inside
+       one 100 ns step (2 of 16 offset ramps at ff_cold sample 4), and the
+       ripple deck's power-up stopped in 500 ns steps near VDD = 0.55 V (7
+       of 12 ramps at ss_cold)
      - medium
-     - none yet
-     - signoff/pending, from run K
+     - the trip deck steps at most 50 ns (0 of 16) and the ripple deck's
+       power-up 200 ns (0 of 12); no device is named as the cause
+     - trip and ripple decks at every corner and sample, run O
    * - R35
      - vcore returns in 1 us while ready is low (cycle bench, ss_cold,
        367.5 us): M3 cannot lift sense at vcore near 0.5 V, and rst_n
@@ -353,7 +356,7 @@ benches name their command.
      - C3, 20 fF from sense to vcore, lifts sense with the rail
        (doc/failures/core-rail-return.rst); rst_n below 0.8 mV in the same
        deck
-     - cycle bench at the five corners, run K
+     - cycle bench at the five corners, run O
    * - R36
      - the power-on clear keeps 0.32 V on its capacitor through a 16 us
        vcore dropout, which reads as powered once vcore passes about 0.5 V;

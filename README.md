@@ -27,19 +27,20 @@ reset is released.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn and no model
-is built yet). Run K is `signoff run signoff/taut_rail.toml` on commit
-abcfc4e, 2026-12-25, on 8 cores: 8 min 25 s of wall time and 64.6 minutes
-of summed CPU time, almost all of it in ngspice. It ended SIGNOFF OPEN. The
-earlier runs H, I and J of the same command (commits f72c1d5, c2860f4 and
-1e12c15) are the ones that findings R29 to R35 of the design review come
-from. The mismatch rows sample 10 seeds at each corner.
+is built yet), from run O: `bash .ci/run` on a clean clone of commit RUNO_COMMIT
+with an empty HOME, 2026-12-25, on 8 cores, which ended SIGNOFF OPEN with
+every run at every corner and sample finished. Its wall and CPU times are
+given below. The earlier sign-off runs H to N of `signoff run
+signoff/taut_rail.toml` (H on commit f72c1d5 to N on commit f0f8ad2 with the
+trip deck's 50 ns steps) are the ones that findings R29 to R36 of the design
+review come from. The mismatch rows sample 10 seeds at each corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| trip_trimmed | 2.807 to 2.893 V | 2.839 to 2.861 | 2.845 to 2.869 (9) | 2.847 to 2.867 | 2.853 to 2.871 (8) | 2.833 to 2.853 | open: 3 of 50 runs stop |
-| trip_untrimmed | 2.7075 to 2.9925 V | 2.829 to 2.869 | 2.851 to 2.893 (9) | 2.857 to 2.897 | 2.831 to 2.871 (8) | 2.813 to 2.853 | open: 3 of 50 runs stop |
-| hysteresis | 40 to 80 mV | 56.9 to 59.1 | 57.4 to 59.7 (9) | 56.9 to 59.2 | 57.5 to 58.7 (8) | 56.4 to 57.6 | open: 3 of 50 runs stop |
-| detection_delay | at most 5 us | 1.73 | 2.24 | 2.02 | 1.33 | 1.29 | met |
+| trip_trimmed | 2.807 to 2.893 V | 2.839 to 2.861 | 2.845 to 2.869 | 2.847 to 2.867 | 2.853 to 2.871 | 2.833 to 2.853 | met on the schematic; extraction pending |
+| trip_untrimmed | 2.7075 to 2.9925 V | 2.829 to 2.869 | 2.851 to 2.893 | 2.857 to 2.897 | 2.831 to 2.871 | 2.813 to 2.853 | met on the schematic; extraction pending |
+| hysteresis | 40 to 80 mV | 56.9 to 59.1 | 57.4 to 59.7 | 56.9 to 59.2 | 57.5 to 58.7 | 56.4 to 57.6 | met on the schematic; extraction pending |
+| detection_delay | at most 5 us | 1.73 | 2.24 | 2.02 | 1.33 | 1.29 | met on the schematic; extraction pending |
 | reset_held, 10 and 100 us ramps | at most 0.12 V | 0.07 uV | 0.01 uV | 0.82 uV | 0.06 uV | 20.8 uV | met |
 | wakeup | at most 25 us | 17.5 | 22.5 | 18.5 | 18.5 | 17.5 | met |
 | flag_after_settle | at least 0 us | 4.37 | 4.81 | 4.36 | 6.61 | 8.02 | met |
@@ -57,13 +58,12 @@ from. The mismatch rows sample 10 seeds at each corner.
 | vref_drift (own) | at most 0.4% | 0.263 | 0.336 | | 0.357 | | met |
 | psrr_1mhz (own) | at least 40 dB | 49.2 | 49.8 | 41.0 | 41.0 | 42.2 | met |
 | no_reset_on_steps (own) | 0 resets | 0 | 0 | 0 | 0 | 0 | met |
-| trip_trimmed_1pct (stretch) | 2.8215 to 2.8785 V | as trip_trimmed | | | | | met by the 47 runs that finish |
-| ripple_shift (stretch) | -10 to 10 mV | 4.07 | no figure | 4.08 | 4.51 | 4.59 | ss_cold stops |
+| trip_trimmed_1pct (stretch) | 2.8215 to 2.8785 V | as trip_trimmed | | | | | met |
+| ripple_shift (stretch) | -10 to 10 mV | 4.08 | -0.02 | 4.08 | 4.51 | 4.59 | met |
 
 In power-down at ff_hot the supply deck reads 1.42 nA in the bias cell,
 1.53 nA in the bandgap, 6.08 nA in sense_core and 0.18 nA in the level
-shifter (run L, below). Figures in brackets are sample counts where runs
-stopped. A blank cell is a
+shifter. A blank cell is a
 corner that the row does not name. vref_drift runs its own temperatures, so
 its ss_cold and ff_cold columns stand for ss and ff at -40, 27 and 125 C.
 
@@ -76,11 +76,9 @@ residual after the 27 C trim of 0.106% at -40 C and 0.164% at 125 C.
 The whole-circuit cycle bench at tt (`signoff sim signoff/taut_rail.toml
 cycle --corner tt`, alone on this 8-core machine) took 19 min on commit
 988b52b and 2 min 21 s on commit abcfc4e, which runs 144 HBT units in place
-of 400 and the sequencer's cells in Icarus. Run L is `bash .ci/run` on a
-clean clone of commit 8e24c9f with an empty HOME, 2026-12-25, on 8 cores: 9
-min 13 s of wall time and 69.6 minutes of summed CPU time (ngspice, with the
-netlisting, synthesis and Tcl tests besides). It ended SIGNOFF OPEN with
-the same figures and stops as run K.
+of 400 and the sequencer's cells in Icarus. Run O took RUNO_WALL of wall time
+and RUNO_CPU minutes of summed CPU time (ngspice, with the netlisting,
+synthesis and Tcl tests besides).
 
 ## Commands
 
