@@ -231,7 +231,7 @@ benches name their command.
        mirror and the resistor ratios add to the HBTs' part; bench steps
        follow the signals and the sequencer's cells run in Icarus (R29); the
        cycle bench at tt takes 2 min 21 s against 19 min before on this
-       machine, and run O RUNO_CPU summed CPU minutes
+       machine, and run O 83.7 summed CPU minutes
      - make bandgap-mismatch (doc/bandgap_mismatch.rst); the README's times
        of the cycle bench and of CI (run O)
    * - R22

@@ -27,7 +27,7 @@ reset is released.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn and no model
-is built yet), from run O: `bash .ci/run` on a clean clone of commit RUNO_COMMIT
+is built yet), from run O: `bash .ci/run` on a clean clone of commit a475f2f
 with an empty HOME, 2026-12-25, on 8 cores, which ended SIGNOFF OPEN with
 every run at every corner and sample finished. Its wall and CPU times are
 given below. The earlier sign-off runs H to N of `signoff run
@@ -76,8 +76,8 @@ residual after the 27 C trim of 0.106% at -40 C and 0.164% at 125 C.
 The whole-circuit cycle bench at tt (`signoff sim signoff/taut_rail.toml
 cycle --corner tt`, alone on this 8-core machine) took 19 min on commit
 988b52b and 2 min 21 s on commit abcfc4e, which runs 144 HBT units in place
-of 400 and the sequencer's cells in Icarus. Run O took RUNO_WALL of wall time
-and RUNO_CPU minutes of summed CPU time (ngspice, with the netlisting,
+of 400 and the sequencer's cells in Icarus. Run O took 11 min 12 s of wall time
+and 83.7 minutes of summed CPU time (ngspice, with the netlisting,
 synthesis and Tcl tests besides).
 
 ## Commands
