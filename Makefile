@@ -10,7 +10,7 @@ COSIM := build/rtl/wakeup_sequencer.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch clean
+.PHONY: all netlists rtl test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch crossings error-budget clean
 
 all: netlists rtl
 
@@ -56,7 +56,7 @@ clean:
 
 # recorded runs, outside CI
 hysteresis-codes: all
-	@for corner in ss_cold ss_hot ff_cold ff_hot; do signoff sim signoff/taut_rail.toml hysteresis_codes --corner $$corner || exit 1; done
+	@for corner in ss_cold ss_hot ff_cold ff_hot; do signoff sim signoff/taut_rail.toml hysteresis_codes --corner $$corner --out build/hysteresis_codes/$$corner || exit 1; done
 
 bandgap-mismatch: netlists
 	tclsh benches/bandgap_mismatch.tcl
@@ -64,3 +64,18 @@ bandgap-mismatch: netlists
 # ready over mismatch at the slowest corner for its current check
 startup-mismatch: all
 	signoff sim signoff/taut_rail.toml startup --corner ss_cold --samples 8 --out build/startup_mismatch
+
+# every bench once, without mismatch, at each crossing of benches/crossings.toml
+CROSSINGS := ss_hot_3v6 ss_cold_3v6 ff_cold_3v0 ff_hot_3v0 ss_cold_passives_bcs ss_hot_passives_bcs ff_cold_passives_wcs ff_hot_passives_wcs
+CROSSING_BENCHES := loop vcore_ramp delay drift step psrr supply ramp ripple wake stress startup trip slowramp cycle
+
+crossings: all
+	@for corner in $(CROSSINGS); do signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1; echo "$$corner: exit $$?"; done
+
+# nominal trip runs at the five corners, then the budget page from the
+# mismatch samples of the last sign-off run, named by RUN
+error-budget: all
+	@test -n "$(RUN)" || { echo "name the sign-off run: make error-budget RUN='run P'"; exit 1; }
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim signoff/taut_rail.toml trip --corner $$corner --samples 0 --out build/error_budget/$$corner > /dev/null || exit 1; done
+	tclsh tcl/error_budget.tcl build/signoff/taut_rail build/error_budget "$(RUN)" > build/error_budget.rst
+	mv build/error_budget.rst doc/error_budget.rst

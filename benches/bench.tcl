@@ -173,9 +173,9 @@ proc bench::trips {corner name temp code expected {directions fall} {half 0.025}
         lappend ramp [set at [expr {$at + ($high - $low) / $slope}]] $high
     }
     run $corner $name $temp [join [list [static_circuit $corner $code] [pwl vsupply supply 0 $ramp]] \n] \
-        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 50n [format %.4g $at] 0 100n" "write $name.raw"] \n]
+        [join [list "cd $dir" "save [probes]" "tran 50n [format %.4g $at] 0 100n" "write $name.raw"] \n]
     set raw [extract::read_raw [file join $dir $name.raw]]
-    set trips [dict create fall [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $start]]
+    set trips [at_trip $raw fall $start]
     if {"rise" in $directions} {
         dict set trips rise [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 rise $fall_end]
     }
@@ -223,11 +223,27 @@ proc bench::trim_trips {corner name temp untrimmed code trimmed} {
     # 50 ns steps, so that the comparator's output edge is not taken in one
     # step: at 100 ns ngspice stopped there in 2 of 16 ramps at ff_cold
     run $corner $name $temp $body \
-        [join [list "cd $dir" "save v(vdd) v(xdut.vdd_ok)" "tran 50n [format %.4g $at] 0 50n" "write $name.raw"] \n]
+        [join [list "cd $dir" "save [probes]" "tran 50n [format %.4g $at] 0 50n" "write $name.raw"] \n]
     set raw [extract::read_raw [file join $dir $name.raw]]
-    dict create untrimmed [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $first] \
-        fall [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $second] \
-        rise [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 rise $second_end]
+    set trips [at_trip $raw fall $second]
+    dict set trips rise [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 rise $second_end]
+    dict set trips untrimmed [extract::trip $raw v(vdd) v(xdut.vdd_ok) 1.0 fall $first]
+    return $trips
+}
+
+# vref and the comparator's filtered input are saved beside the supply, for
+# the error budget of the trimmed trip point
+proc bench::probes {} {
+    return "v(vdd) v(xdut.vdd_ok) v(xdut.vref) v(xdut.xsense.vtap)"
+}
+
+# the supply, vref and tap where vdd_ok crosses 1 V after a given time
+proc bench::at_trip {raw direction start} {
+    set found {}
+    foreach {key vector} {{} v(vdd) _vref v(xdut.vref) _tap v(xdut.xsense.vtap)} {
+        dict set found $direction$key [extract::trip $raw $vector v(xdut.vdd_ok) 1.0 $direction $start]
+    }
+    return $found
 }
 
 # piecewise-linear source text from a list of time and value pairs

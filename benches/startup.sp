@@ -50,7 +50,8 @@ meas tran vref_at_ready find v(vref) at=$&ready_at
 let release_bandgap_us = (vref_settled - 30u) * 1e6
 let release_bias_us = (bias_settled - 30u) * 1e6
 let release_error_pct = 100 * (vref_at_ready / vref_final - 1)
-print release_bandgap_us release_bias_us release_error_pct
+let release_ready_us = (ready_at - 30u) * 1e6
+print release_bandgap_us release_bias_us release_error_pct release_ready_us
 
 * 10 us ramp with pd low
 alterparam pd_high=0
@@ -70,7 +71,8 @@ meas tran vref_at_ready find v(vref) at=$&ready_at
 let ramp_10us_bandgap_us = vref_settled * 1e6
 let ramp_10us_bias_us = bias_settled * 1e6
 let ramp_10us_error_pct = 100 * (vref_at_ready / vref_final - 1)
-print ramp_10us_bandgap_us ramp_10us_bias_us ramp_10us_error_pct
+let ramp_10us_ready_us = ready_at * 1e6
+print ramp_10us_bandgap_us ramp_10us_bias_us ramp_10us_error_pct ramp_10us_ready_us
 
 * 100 us ramp with pd low; its settling times include the ramp, so only its
 * error at ready counts
@@ -102,6 +104,10 @@ end
 if abs(ramp_100us_error_pct) > vref_error_at_ready_pct
   let vref_error_at_ready_pct = abs(ramp_100us_error_pct)
 end
-print bandgap_us bias_us vref_error_at_ready_pct
+let ready_us = tran1.release_ready_us
+if tran2.ramp_10us_ready_us > ready_us
+  let ready_us = tran2.ramp_10us_ready_us
+end
+print bandgap_us bias_us vref_error_at_ready_pct ready_us
 .endc
 .end

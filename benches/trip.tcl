@@ -7,7 +7,8 @@ set corner [bench::corner]
 set temp [dict get $corner temp]
 
 # trim at 27 C; the window spans process and three sigma of mismatch
-set untrimmed_27 [dict get [bench::trips $corner untrimmed_27 27 0 2.86 fall 0.07] fall]
+set at_27 [bench::trips $corner untrimmed_27 27 0 2.86 fall 0.07]
+set untrimmed_27 [dict get $at_27 fall]
 set trim [trim::code $untrimmed_27]
 set code [dict get $trim code]
 set expected [expr {$untrimmed_27 / (1.0 - $code / 125.0)}]
@@ -27,3 +28,14 @@ bench::say untrimmed_v $untrimmed
 bench::say trimmed_v [dict get $trimmed fall]
 bench::say rising_v [dict get $trimmed rise]
 bench::say hysteresis_mv [extract::hysteresis [dict get $trimmed rise] [dict get $trimmed fall]]
+
+# error budget of the trimmed trip point, in mV at VDD
+set terms [trim::budget $untrimmed_27 [dict get $at_27 fall_vref] [dict get $at_27 fall_tap] \
+    $code [dict get $trimmed fall] [dict get $trimmed fall_vref] [dict get $trimmed fall_tap]]
+bench::say vref_27c_v [dict get $at_27 fall_vref]
+bench::say vref_v [dict get $trimmed fall_vref]
+bench::say offset_27c_mv [expr {1000.0 * ([dict get $at_27 fall_tap] - [dict get $at_27 fall_vref])}]
+bench::say offset_mv [expr {1000.0 * ([dict get $trimmed fall_tap] - [dict get $trimmed fall_vref])}]
+foreach term {quantisation bandgap offset divider error} {
+    bench::say budget_${term}_mv [dict get $terms $term]
+}

@@ -59,6 +59,33 @@ proc trim::code {untrimmed} {
         predicted [predict $untrimmed $code] clamped $clamped]
 }
 
+# error of one trimmed trip point split into its terms, in mV at VDD.
+# Each trip point comes with vref and the filtered tap at the moment vdd_ok
+# fell, so trip = (vref + offset) / ratio with offset = tap - vref and
+# ratio = tap / trip; the four terms add up to the error exactly.
+proc trim::budget {untrimmed_27 vref_27 tap_27 code trimmed vref tap} {
+    variable target
+    foreach name {untrimmed_27 vref_27 tap_27 code trimmed vref tap} {
+        set value [set $name]
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "$name is not a number: '$value'"
+        }
+    }
+    if {$untrimmed_27 <= 0 || $trimmed <= 0 || $tap <= 0} {
+        error "trip points and tap must be positive"
+    }
+    set ratio [expr {double($tap) / $trimmed}]
+    set expected [predict $untrimmed_27 $code]
+    set bandgap [expr {($vref - $vref_27) / $ratio}]
+    set offset [expr {(($tap - $vref) - ($tap_27 - $vref_27)) / $ratio}]
+    dict create \
+        error [expr {1000.0 * ($trimmed - $target)}] \
+        quantisation [expr {1000.0 * ($expected - $target)}] \
+        bandgap [expr {1000.0 * $bandgap}] \
+        offset [expr {1000.0 * $offset}] \
+        divider [expr {1000.0 * ($trimmed - $expected - $bandgap - $offset)}]
+}
+
 # a number, or a file holding a line "trip.untrimmed_v = VALUE"
 proc trim::read_input {argument} {
     if {[string is double -strict $argument]} {

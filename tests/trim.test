@@ -147,5 +147,41 @@ test command-no-argument {no argument exits 1} -body {
     run_trim
 } -match glob -result {1 {usage: *}}
 
+# error budget: untrimmed 2.90 V at 27 C takes code -2 (2.85433 V), then at
+# temperature vref rises 5 mV and the offset 1 mV, and the trimmed trip point
+# reads 2.86 V with the tap at 1.209 V (ratio 0.422727); with the tap at
+# 1.197 V the ratio is 0.418531
+proc budget_case {args} {
+    set values [dict merge {untrimmed_27 2.90 vref_27 1.200 tap_27 1.203 code -2
+        trimmed 2.86 vref 1.205 tap 1.209} $args]
+    trim::budget {*}[dict values $values]
+}
+
+test budget-terms {each term of a known case} -body {
+    set terms [budget_case]
+    list [format %.3f [dict get $terms error]] [format %.3f [dict get $terms quantisation]] \
+        [format %.3f [dict get $terms bandgap]] [format %.3f [dict get $terms offset]] \
+        [format %.3f [dict get $terms divider]]
+} -result {10.000 4.331 11.828 2.366 -8.524}
+
+test budget-sum {the terms add up to the error} -body {
+    set terms [budget_case trimmed 2.83 tap 1.195 vref 1.192]
+    expr {abs([dict get $terms quantisation] + [dict get $terms bandgap] + [dict get $terms offset]
+        + [dict get $terms divider] - [dict get $terms error]) < 1e-9}
+} -result 1
+
+test budget-signs {vref falling at temperature gives a negative bandgap term, a falling offset a negative offset term} -body {
+    set terms [budget_case vref 1.195 tap 1.197]
+    list [expr {[dict get $terms bandgap] < 0}] [format %.3f [dict get $terms offset]]
+} -result {1 -2.389}
+
+test budget-garbled {a value that is not a number} -body {
+    budget_case vref 1.2x
+} -returnCodes error -match glob -result {vref is not a number*}
+
+test budget-missing {a term left out} -body {
+    trim::budget 2.90 1.200 1.203 -2 2.86 1.205
+} -returnCodes error -match glob -result {wrong # args*}
+
 file delete -force $scratch
 cleanupTests
