@@ -28,8 +28,9 @@ set vdd_points [list \
     320 2.7  321 $nominal  410 $nominal]
 set pd_edges {110 125  160 170  200 210  240 250  280 290  350 360}
 set vcore_points [list 0 $vcore  350 $vcore  351 0.0  367 0.0  368 $vcore  410 $vcore]
-# the clock runs only from each release until valid can have settled
-set clock_windows {15 50  78 106  123 150  318 346  358 400}
+# the clock runs only from each release until valid can have settled, and
+# gives the edge 24.5 us after each release
+set clock_windows {15 50  78 106  123 151  318 347  358 400}
 
 foreach name {vdd_points vcore_points} {
     set scaled {}
@@ -103,6 +104,8 @@ foreach {from to} {0 58  125 158  360 408} {
     lassign [bench::slice $time $vtap $from $to] times vtap_window
     lassign [bench::slice $time $rst_n $from $to] times rst_window
     lassign [bench::slice $time $valid $from $to] times valid_window
+    # a release without valid is counted above
+    if {[lindex $valid_window end] < $vcore / 2} continue
     set settled [extract::worst [list \
         [extract::settle $times $vref_window [lindex $vref_window end] 0.002] \
         [extract::settle $times $vtap_window [lindex $vtap_window end] 0.002] \

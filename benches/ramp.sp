@@ -27,8 +27,10 @@ vclk clk 0 0
 .control
 save v(vdd) v(rst_n) v(xdut.vdd_ok)
 let stop = ramp_time + 120u
-let step = ramp_time / 50
-tran 20n $&stop 0 $&step
+* 200 ns steps on both ramps: with 2 us on the 100 us ramp, 60 mV of VDD went
+* by in one step while the inverters of the hv side turned on, and ngspice
+* stopped in 5 of 8 copies of the deck at ff with VDD at 3.0 V
+tran 20n $&stop 0 200n
 
 let approach = ramp_time + 50u
 meas tran rising_trip_v find v(vdd) when v(xdut.vdd_ok)=1.0 rise=1 td=$&approach
