@@ -48,7 +48,10 @@ benches name their command.
        shorted by vdd_ok low; the comparator keeps a fraction of a mV of
        regeneration
      - row hysteresis with 10 samples at every corner; make target
-       ``hysteresis-codes`` (codes 1000 and 0111 at -40 C and 125 C)
+       ``hysteresis-codes`` (codes 1000 and 0111 at -40 C and 125 C), run
+       on 2026-12-25 on the circuit of commit a0c2c16: 48.1 to 51.0 mV at
+       code 1000 and 65.4 to 69.0 mV at code 0111 over ss_cold, ss_hot,
+       ff_cold and ff_hot
    * - R3
      - HBT area mismatch (10% per instance) gives a PTAT vref error that a
        27 C trim leaves one third of at 125 C
