@@ -185,16 +185,26 @@ C {devices/lab_pin.sym} 980 1300 0 0 {name=l108 sig_type=std_logic lab=under}
 C {devices/lab_pin.sym} 1020 1330 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {empties C1 while vcore is under the trip point} 960 1360 0 0 0.15 0.15 {}
-T {clear discharge} 1400 340 0 0 0.3 0.3 {}
+T {clear discharge} 1400 100 0 0 0.3 0.3 {}
 T {With vcore gone no core device has gate drive, and M11 leaves clear near one
 threshold. M29 lets core_off rise once vcore falls under 0.4 to 0.7 V, and M30 then
-empties C1, and over through R1, so the detector re-arms before the rail returns.} 1400 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=M28 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 530 0 0 {name=l127 sig_type=std_logic lab=core_off}
-C {devices/lab_pin.sym} 1380 500 0 0 {name=l128 sig_type=std_logic lab=ready_n}
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 500 0 0 {name=l130 sig_type=std_logic lab=vdd}
-T {100 um long for about 0.3 uA while ready is high, off in power-down} 1360 560 0 0 0.15 0.15 {}
+empties C1, and over through R1, so the detector re-arms before the rail returns.} 1400 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 360 0 0 {name=M28 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 390 0 0 {name=l127 sig_type=std_logic lab=weak_supply}
+C {devices/lab_pin.sym} 1380 360 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 330 0 0 {name=l129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 360 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {100 um long for about 0.3 uA while ready is high} 1480 340 0 0 0.15 0.15 {}
+T {gate stays on vss, since switching this long channel from ready_n lifted core_off
+to 4.4 V on entry to power-down and stopped ngspice} 1480 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=M31 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 530 0 0 {name=l139 sig_type=std_logic lab=core_off}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=l140 sig_type=std_logic lab=ready_n}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l141 sig_type=std_logic lab=weak_supply}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=l142 sig_type=std_logic lab=vdd}
+T {minimum, off in power-down, where ready is low} 1480 480 0 0 0.15 0.15 {}
+T {below M28, so that the long device keeps source and body on vdd. Above it,
+ngspice stopped at ss_cold with every node NaN.} 1480 500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 700 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 670 0 0 {name=l131 sig_type=std_logic lab=core_off}
 C {devices/lab_pin.sym} 1380 700 0 0 {name=l132 sig_type=std_logic lab=vcore}
