@@ -363,10 +363,16 @@ benches name their command.
        with ready and vdd_ok high the release on the returning rail rests
        on the clear alone
      - medium
-     - not fixed yet; a discharge path for clear while vcore is low is
-       needed, and a vcore dropout with ready high belongs in the cycle
-       bench
-     - none yet
+     - M29 (hv, gate on vcore) against a weak pull-up from VDD (M28,
+       0.3/100 um, switched by M31 on ready_n) raises core_off once vcore
+       falls under 0.40 to 0.68 V, and M30 then empties clear and over
+       (doc/failures/core-rail-dropout.rst); rst_n rises on the returning
+       rail as on a ramp from 0 V, for 0.17 to 0.48 uA from VDD while ready
+       is high and only leakage in power-down
+     - vcore_ramp deck (row vcore_release) with dropouts of 2, 16 and 200 us
+       returning in 1 and 10 us, `signoff sim signoff/taut_rail.toml
+       vcore_ramp` at the five corners: 0.30 V at tt, ss_cold, ss_hot and
+       ff_cold before the fix, 0.822 to 0.903 V after
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1

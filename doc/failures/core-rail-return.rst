@@ -1,5 +1,5 @@
 rst_n follows a returning core rail while ready is low
-=====================================================
+======================================================
 
 The cycle bench turns vcore off from 351 to 367 us with VDD up and releases
 pd at 360 us, so the bandgap is still starting (ready low) when vcore comes
@@ -16,6 +16,6 @@ threshold, and 0.32 V already reads as powered once vcore passes about
 
 Fix: C3, 20 fF from sense to vcore, lifts sense with the rail, so held stays
 low while the stack is off. In the same deck rst_n stays below 0.8 mV. The
-power-on clear's residual charge after a short vcore dropout is not fixed:
-with ready high and vdd_ok high, the release on the returning rail then
-depends on the clear alone, and no bench drops vcore in that state yet.
+power-on clear's residual charge, on which the release rests when ready and
+vdd_ok are high, was left for finding R36 and is repaired as
+core-rail-dropout.rst describes.
