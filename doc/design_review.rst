@@ -191,8 +191,9 @@ benches name their command.
        against 59 to 71% of it from the bias current, so the core current
        exceeds the threshold by 41 to 69% at every corner; Mkn is 66 um2
      - startup deck at every corner; make startup-mismatch, 8 samples at
-       ss_cold, ready 6.69 to 6.94 us after pd release in every sample, vref
-       within 0.018% at ready
+       ss_cold, vref within 1% 6.69 to 6.94 us and ready 13.51 to 14.20 us
+       after pd release in every sample, vref within 0.018% at ready; row
+       ready_mismatch, 10 samples at ss_cold
    * - R18
      - 1.45 uA in power-down: Mhp's gate is vref, which is 0 V in pd, so Mhp
        is fully on while Mhd clamps its drain to vss; tt and ff_hot

@@ -7,9 +7,11 @@
 xreset rst_n vss cparasitic C=25f
 xclock clk vss cparasitic C=20f
 
-* pins sampled at half the core rail
+* pins sampled at half the core rail, with no unknown band: a clock edge
+* that the bridge passed as 0, x, 1 was two posedges in Icarus, and the
+* synchroniser took both on one edge
 aadc [clk rst_n] [clk_d rst_n_d] sequencer_adc
-.model sequencer_adc adc_bridge in_low={vcore/2 - 0.01} in_high={vcore/2 + 0.01}
+.model sequencer_adc adc_bridge in_low={vcore/2} in_high={vcore/2}
 
 alogic [clk_d rst_n_d] [valid_d] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wakeup_sequencer.vvp"]
