@@ -18,8 +18,10 @@ kick), and its plan went with the specification to a reviewer who had no
 part in it, who added R22 to R28 from small decks of its own at the five
 corners, with ideal bias currents and no mismatch. The sign-off runs H to J
 of the issue that built those repairs added R29 to R36 from their own
-stops and violations. Run O is the CI run named in the README; single
-benches name their command.
+stops and violations. The crossings of process, supply and passives
+(doc/crossings.rst) added R37 to R41, and a wake-up figure that moved with
+an unrelated change added R42. Runs O and P are sign-off runs named in the
+README; single benches name their command.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +379,54 @@ benches name their command.
        returning in 1 and 10 us, `signoff sim signoff/taut_rail.toml
        vcore_ramp` at the five corners: 0.30 V at tt, ss_cold, ss_hot and
        ff_cold before the fix, 0.822 to 0.903 V after
+   * - R37
+     - with the fast process cold and wcs passives the bandgap holds a
+       second state, vref 1.92 V with ready high, which a 100 us transient
+       from that operating point keeps; the comparator then holds rst_n low
+       until power is cycled. Power-up at the same crossing reaches 1.196 V,
+       and at ff_cold (bcs) the same seed returns to 1.200 V
+     - high
+     - not fixed; listed in signoff/pending (crossing-loop-operating-point)
+     - ``make crossings`` (loop bench at ff_cold_passives_wcs) and a
+       transient from its operating point, doc/crossings.rst
+   * - R38
+     - PSRR at 1 MHz falls to 35.0 dB with the slow process hot and bcs
+       passives (39.7 dB cold), under the project's own 40 dB
+     - medium
+     - not fixed; listed in signoff/pending (crossing-psrr-passives)
+     - ``make crossings``, doc/crossings.rst
+   * - R39
+     - vref drifts 0.466% from 27 C with the fast process and wcs passives,
+       over the project's own 0.4%; the trimmed trip point stays within
+       11.4 mV of 2.85 V there
+     - low
+     - not fixed; listed in signoff/pending (crossing-vref-drift-passives)
+     - ``make crossings``, doc/crossings.rst
+   * - R40
+     - on the 100 us ramp to 3.0 V with the fast process, steps of 2 us
+       took 60 mV of VDD at a time through power-up and ngspice stopped
+     - medium
+     - 200 ns steps on both ramps (doc/failures/ramp-timestep.rst)
+     - row reset_held_low_supply at ff_cold and ff_hot
+   * - R41
+     - wake-up is longest with the slow process cold at 3.6 V: rst_n 13.96
+       to 14.75 us after pd release over 10 samples, so valid can come
+       24.75 us after release with the clock in the worst phase; the cycle
+       bench's clock stopped before the edge at 24.5 us
+     - medium
+     - the cycle bench's clock windows reach the edge 24.5 us after each
+       release; the margin is not widened
+     - row wakeup_high_supply; cycle bench at ss_cold_3v6,
+       doc/crossings.rst
+   * - R42
+     - the sequencer's adc bridge passed x inside a 20 mV band, and a clock
+       edge through x was two posedges in Icarus, so valid rose nine edges
+       after rst_n instead of ten in some runs (wake-up up to 1 us early,
+       run O included)
+     - medium
+     - the bridge's thresholds are both half of vcore
+       (doc/failures/cosim-double-clock.rst)
+     - rows wakeup, flag_after_settle and function, run P
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1
