@@ -54,8 +54,15 @@ proc budget::worst {samples} {
     return $worst
 }
 
+# two decimals, and no minus sign on a zero
+proc budget::figure {value} {
+    set text [format %.2f $value]
+    if {$text eq "-0.00"} { return 0.00 }
+    return $text
+}
+
 proc budget::range {values} {
-    format "%.2f to %.2f" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+    return "[figure [tcl::mathfunc::min {*}$values]] to [figure [tcl::mathfunc::max {*}$values]]"
 }
 
 # one corner's table: nominal run, worst sample, and the range over samples
@@ -87,7 +94,7 @@ proc budget::corner_table {corner nominal samples} {
     set lines {}
     lappend lines $corner [string repeat - [string length $corner]] ""
     lappend lines [format "The worst of the %d samples is %s (code %d), at %.4f V." \
-        [expr {[llength $samples] / 2}] [string map {_ " "} $worst] \
+        [expr {[llength $samples] / 2}] [string map {_sample_ " sample "} $worst] \
         [expr {int([dict get $figures trim_code])}] [dict get $figures trimmed_v]]
     set error [expr {abs([term $figures error])}]
     lappend lines [format "It leaves %.1f mV to the 1.5%% limit and %.1f mV to the 1%% stretch row." \
@@ -103,8 +110,8 @@ proc budget::corner_table {corner nominal samples} {
         } else {
             set spread [dict get $ranges $name]
         }
-        lappend lines "   * - $label" [format "     - %.2f" $nominal_value] \
-            [format "     - %.2f" $worst_value] "     - $spread"
+        lappend lines "   * - $label" "     - [figure $nominal_value]" \
+            "     - [figure $worst_value]" "     - $spread"
     }
     lappend lines ""
     join $lines \n
