@@ -89,6 +89,8 @@ synthesis and Tcl tests besides).
 | `make hysteresis-codes` | hysteresis at trim codes 1000 and 0111 at -40 C and 125 C (recorded run) |
 | `make bandgap-mismatch` | vref over 30 mismatch seeds at 27 C and its residual at -40 C and 125 C after a 27 C correction (recorded run) |
 | `make startup-mismatch` | the startup bench over 8 mismatch samples at ss_cold, where ready's current check has least margin (recorded run) |
+| `make crossings` | every bench once at the eight crossings of benches/crossings.toml: the slow process at 3.6 V, the fast process at 3.0 V, and passives against transistors (recorded run, doc/crossings.rst) |
+| `make error-budget RUN=...` | trip runs without mismatch at the five corners, then doc/error_budget.rst from them and the mismatch samples of the last `signoff run` |
 
 The project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice (with its Icarus Verilog bridge for d_cosim), Icarus
@@ -106,8 +108,8 @@ machine lacks them. No package named by the specification had to be replaced.
 | xschem/ | leaf schematics and symbols, the scripts that type out the divider string and the HBT arrays |
 | spice/ | sense_core, taut_rail, and the sequencer for the analog benches (its mapped cells in Icarus through d_cosim) |
 | rtl/ | wakeup_sequencer.sv, its Yosys script, and the script that turns the mapped netlist into Icarus code |
-| benches/ | plain ngspice decks, the two command benches (trip and cycle, Tcl) with their shared procedures, and the mismatch decks |
-| tcl/ | extraction library, trim script, netlist converter |
+| benches/ | plain ngspice decks, the command benches (trip, cycle and hysteresis codes, Tcl) with their shared procedures, the mismatch decks, and the configuration of the crossings |
+| tcl/ | extraction library, trim script and the trip point's error budget, netlist converter |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | Tcl tests and their cases |
-| doc/ | datasheet, design review, design failure notes |
+| doc/ | datasheet, design review, crossings, error budget, design failure notes |
