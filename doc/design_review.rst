@@ -18,8 +18,9 @@ kick), and its plan went with the specification to a reviewer who had no
 part in it, who added R22 to R28 from small decks of its own at the five
 corners, with ideal bias currents and no mismatch. The sign-off runs H to J
 of the issue that built those repairs added R29 to R36 from their own
-stops and violations. Run O is the CI run named in the README; single
-benches name their command.
+stops and violations, and the runs at the crossings of doc/crossings.rst
+added R37 and R38. Run O is the CI run named in the README; single benches
+name their command.
 
 .. list-table::
    :header-rows: 1
@@ -376,6 +377,18 @@ benches name their command.
        returning in 1 and 10 us, `signoff sim signoff/taut_rail.toml
        vcore_ramp` at the five corners: 0.30 V at tt, ss_cold, ss_hot and
        ff_cold before the fix, 0.822 to 0.903 V after
+   * - R37
+     - fast process at -40 C with VDD at 3.6 V and wcs passives: the loop
+       deck's operating point, and a transient from it, hold vref at 1.92 V
+       with QA saturated, Mo off and ready high, since the headroom
+       replica's copies of the QB current return through vref
+     - high
+     - the replica carries half of an Mpa unit, and Mfo clears ready's
+       delay while Mo is off (doc/failures/bandgap-second-state.rst)
+     - recovery deck (rows second_state and ready_in_second_state) at the
+       five corners and the eight crossings of benches/crossings.toml:
+       vref 60.9% high after 60 us at ff_cold_passives_wcs before the fix,
+       within 0.0004% everywhere after
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1
