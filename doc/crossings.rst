@@ -350,3 +350,162 @@ row's ``at`` does not change the resistor and capacitor corners.
   ramp down as VDD passed the falling trip point. Its steps are 1 us on a
   0.36 mV/us ramp, coarser than the 50 ns at which the trip bench takes the
   comparator's snap.
+
+Runs after the bandgap repairs
+------------------------------
+
+The bandgap's second state (doc/failures/bandgap-second-state.rst) and its
+rejection at 1 MHz with the passives crossed
+(doc/failures/bandgap-psrr-passives.rst) were mended in the bandgap and the
+bias cell. The benches that those cells bear on were then run again at each
+crossing with::
+
+    signoff sim benches/crossings.toml loop startup psrr drift step stress wake recovery supply \
+        --corner CROSSING --samples 0 -j 3 --out build/crossings/CROSSING
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss_hot_3v6
+     - ss_cold_3v6
+     - ff_cold_3v0
+     - ff_hot_3v0
+     - ss_cold_passives_bcs
+     - ss_hot_passives_bcs
+     - ff_cold_passives_wcs
+     - ff_hot_passives_wcs
+   * - loop_stability (deg)
+     - 88.5
+     - 88.3
+     - 91.3
+     - 91.5
+     - 89.8
+     - 90.3
+     - 89.7
+     - 89.8
+   * - psrr_1mhz (dB)
+     - 50.1
+     - 49.2
+     - 45.8
+     - 45.9
+     - 44.1
+     - 42.3
+     - 49.8
+     - 50.2
+   * - second_state (%)
+     - 0.0003
+     - 0.0002
+     - 0.0003
+     - 0.0003
+     - 0.0004
+     - 0.0000
+     - 0.0003
+     - 0.0002
+   * - ready_in_second_state (%)
+     - 0.205
+     - 0.097
+     - 0.117
+     - 0.253
+     - 0.112
+     - 0.125
+     - 0.103
+     - 0.210
+   * - startup_bandgap (us)
+     - 12.3
+     - 13.8
+     - 12.1
+     - 12.7
+     - 12.5
+     - 13.6
+     - 13.2
+     - 11.9
+   * - startup_bias (us)
+     - 10.1
+     - 10.3
+     - 10.1
+     - 7.3
+     - 10.1
+     - 7.5
+     - 10.3
+     - 10.1
+   * - ready_after_settle (%)
+     - 0.017
+     - 0.038
+     - 0.010
+     - 0.137
+     - 0.011
+     - 0.116
+     - 0.055
+     - 0.026
+   * - vref_drift (%)
+     - 0.361
+     - 0.361
+     - 0.377
+     - 0.377
+     - 0.302
+     - 0.302
+     - 0.468 (miss)
+     - 0.468 (miss)
+   * - no_reset_on_steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - hbt_stress (V)
+     - 0.736
+     - 1.036
+     - (stop)
+     - 0.719
+     - 1.003
+     - 0.755
+     - (stop)
+     - 0.704
+   * - wakeup (us)
+     - 20.5
+     - 23.5
+     - 19.5
+     - 15.5
+     - 18.5
+     - 17.5
+     - 22.5
+     - 19.5
+   * - flag_after_settle (us)
+     - 6.23
+     - 5.30
+     - 7.79
+     - 5.89
+     - 6.05
+     - 7.20
+     - 5.12
+     - 5.92
+   * - active current (uA)
+     - 19.1
+     - 13.3
+     - 16.4
+     - 24.1
+     - 16.5
+     - 24.3
+     - 13.3
+     - 19.0
+   * - power-down current (nA)
+     - 1.79
+     - 0.16
+     - 0.19
+     - 8.02
+     - 0.16
+     - 1.62
+     - 0.29
+     - 9.47
+
+The loop deck now finds the powered-up operating point at
+ff_cold_passives_wcs, and the rejection at 1 MHz holds 40 dB at every
+crossing. The wake-up moves by one clock cycle either way at some crossings,
+as rst_n's release passes a clock edge. The stress deck stopped at
+ff_cold_3v0 and ff_cold_passives_wcs, and its cause is not found
+(doc/failures/bandgap-psrr-passives.rst). vref's drift with the fast process
+and wcs passives moved from 0.466% to 0.468%.

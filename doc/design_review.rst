@@ -389,6 +389,17 @@ name their command.
        five corners and the eight crossings of benches/crossings.toml:
        vref 60.9% high after 60 us at ff_cold_passives_wcs before the fix,
        within 0.0004% everywhere after
+   * - R38
+     - slow process at 125 C with VDD at 3.0 V and bcs passives: 35.0 dB
+       of rejection at 1 MHz (39.7 dB at -40 C), since the bias cell's pg
+       lags VDD behind Mn2's drain capacitance and Mch, in triode once
+       ready is high, ties the mirror node dm to the still delay node
+     - medium
+     - Cp, 180 fF from VDD to pg, and Msd, which opens Mch's drain from
+       dly once ready is high, with a weak keeper Mkeep on dly
+       (doc/failures/bandgap-psrr-passives.rst)
+     - psrr deck (row psrr_1mhz) at the five corners and the eight
+       crossings: 42.3 to 54.0 dB after the fix, 35.0 to 50.5 dB before
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1

@@ -26,6 +26,9 @@ T {pd ties pmos gates to vdd} 2430 -20 0 0 0.2 0.2 {}
 T {pd ties nmos gates to vss} 2430 280 0 0 0.2 0.2 {}
 T {wire load estimate} 1230 580 0 0 0.2 0.2 {}
 T {wire load estimate} 1630 580 0 0 0.2 0.2 {}
+T {lets pg follow vdd ripple} 2010 580 0 0 0.2 0.2 {}
+T {mn2's drain holds pg to vss at 1 mhz} 2010 600 0 0 0.2 0.2 {}
+T {and every bias current rippled} 2010 620 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -300 -200 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -300 -150 0 0 {name=p3 lab=pd sim_pinnumber=3}
@@ -216,3 +219,6 @@ C {lab_pin.sym} 1200 630 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l61 lab=ib_bg}
 C {lab_pin.sym} 1600 630 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=Cp model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 570 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 2000 630 0 0 {name=l64 lab=pg}
