@@ -380,21 +380,28 @@ README; single benches name their command.
        vcore_ramp` at the five corners: 0.30 V at tt, ss_cold, ss_hot and
        ff_cold before the fix, 0.822 to 0.903 V after
    * - R37
-     - with the fast process cold and wcs passives the bandgap holds a
-       second state, vref 1.92 V with ready high, which a 100 us transient
-       from that operating point keeps; the comparator then holds rst_n low
-       until power is cycled. Power-up at the same crossing reaches 1.196 V,
-       and at ff_cold (bcs) the same seed returns to 1.200 V
+     - fast process at -40 C with VDD at 3.6 V and wcs passives: the loop
+       deck's operating point, and a transient from it, hold vref at 1.92 V
+       with QA saturated, Mo off and ready high, since the headroom
+       replica's copies of the QB current return through vref
      - high
-     - not fixed; listed in signoff/pending (crossing-loop-operating-point)
-     - ``make crossings`` (loop bench at ff_cold_passives_wcs) and a
-       transient from its operating point, doc/crossings.rst
+     - the replica carries half of an Mpa unit, and Mfo clears ready's
+       delay while Mo is off (doc/failures/bandgap-second-state.rst)
+     - recovery deck (rows second_state and ready_in_second_state) at the
+       five corners and the eight crossings of benches/crossings.toml:
+       vref 60.9% high after 60 us at ff_cold_passives_wcs before the fix,
+       within 0.0004% everywhere after
    * - R38
-     - PSRR at 1 MHz falls to 35.0 dB with the slow process hot and bcs
-       passives (39.7 dB cold), under the project's own 40 dB
+     - slow process at 125 C with VDD at 3.0 V and bcs passives: 35.0 dB
+       of rejection at 1 MHz (39.7 dB at -40 C), since the bias cell's pg
+       lags VDD behind Mn2's drain capacitance and Mch, in triode once
+       ready is high, ties the mirror node dm to the still delay node
      - medium
-     - not fixed; listed in signoff/pending (crossing-psrr-passives)
-     - ``make crossings``, doc/crossings.rst
+     - Cp, 180 fF from VDD to pg, and Msd, which opens Mch's drain from
+       dly once ready is high, with a weak keeper Mkeep on dly
+       (doc/failures/bandgap-psrr-passives.rst)
+     - psrr deck (row psrr_1mhz) at the five corners and the eight
+       crossings: 42.3 to 54.0 dB after the fix, 35.0 to 50.5 dB before
    * - R39
      - vref drifts 0.466% from 27 C with the fast process and wcs passives,
        over the project's own 0.4%; the trimmed trip point stays within
