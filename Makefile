@@ -67,7 +67,7 @@ startup-mismatch: all
 
 # every bench once, without mismatch, at each crossing of benches/crossings.toml
 CROSSINGS := ss_hot_3v6 ss_cold_3v6 ff_cold_3v0 ff_hot_3v0 ss_cold_passives_bcs ss_hot_passives_bcs ff_cold_passives_wcs ff_hot_passives_wcs
-CROSSING_BENCHES := loop vcore_ramp delay drift step psrr supply ramp ripple wake stress startup trip slowramp cycle
+CROSSING_BENCHES := loop recovery vcore_ramp delay drift step psrr supply ramp ripple wake stress startup trip slowramp cycle
 
 crossings: all
 	@for corner in $(CROSSINGS); do signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1; echo "$$corner: exit $$?"; done
