@@ -19,7 +19,7 @@ part in it, who added R22 to R28 from small decks of its own at the five
 corners, with ideal bias currents and no mismatch. The sign-off runs H to J
 of the issue that built those repairs added R29 to R36 from their own
 stops and violations. The crossings of process, supply and passives
-(doc/crossings.rst) added R37 to R41, and a wake-up figure that moved with
+(doc/crossings.rst) added R37 to R41 and R43, and a wake-up figure that moved with
 an unrelated change added R42. Runs O and P are sign-off runs named in the
 README; single benches name their command.
 
@@ -434,6 +434,15 @@ README; single benches name their command.
      - the bridge's thresholds are both half of vcore
        (doc/failures/cosim-double-clock.rst)
      - rows wakeup, flag_after_settle and function, run P
+   * - R43
+     - the slowramp and stress benches stop at some crossings (ff_cold_3v0,
+       ff_cold_passives_wcs, ff_hot_passives_wcs), the slowramp one where a
+       1 us step takes the comparator's snap, the stress one with no
+       switching loop found
+     - medium
+     - not fixed; listed in signoff/pending (crossing-slowramp-stop,
+       crossing-stress-stops)
+     - ``make crossings`` on commit 69c83d7, doc/crossings.rst
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1
