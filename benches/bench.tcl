@@ -206,13 +206,15 @@ proc bench::trim_trips {corner name temp untrimmed code trimmed} {
     lappend ramp [set at [expr {$at + 5e-6}]] [expr {$trimmed + 0.02}]
     lappend ramp [set at [expr {$at + 0.08 / $slope}]] [expr {$trimmed + 0.10}]
 
-    # pins of the code follow vdd from the switch on, the others stay at vss
+    # pins of the code follow vdd from the switch on, the others stay at vss;
+    # they are held 1 us past the end, since a code that fell with the last
+    # points switched the whole mux at once and stopped ngspice there
     if {$code < -8 || $code > 7} { error "trim code $code is outside -8 to 7" }
     set bits [split [format %04b [expr {$code & 15}]] ""]
     set pins {}
     foreach pin {trim3 trim2 trim1 trim0} bit $bits {
         if {$bit} {
-            lappend pins [pwl v$pin ${pin}_source 0 [pd_points $ramp [list $switch $at]]] "r$pin ${pin}_source $pin 10k"
+            lappend pins [pwl v$pin ${pin}_source 0 [pd_points $ramp [list $switch [expr {$at + 1e-6}]]]] "r$pin ${pin}_source $pin 10k"
         } else {
             lappend pins "r$pin $pin vss 10k"
         }

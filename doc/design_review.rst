@@ -20,7 +20,7 @@ corners, with ideal bias currents and no mismatch. The sign-off runs H to J
 of the issue that built those repairs added R29 to R36 from their own
 stops and violations. The crossings of process, supply and passives
 (doc/crossings.rst) added R37 to R41 and R43, and a wake-up figure that moved with
-an unrelated change added R42. Runs O and P are sign-off runs named in the
+an unrelated change added R42, and a stop in a sign-off run R44. Runs O and P are sign-off runs named in the
 README; single benches name their command.
 
 .. list-table::
@@ -443,6 +443,13 @@ README; single benches name their command.
      - not fixed; listed in signoff/pending (crossing-slowramp-stop,
        crossing-stress-stops)
      - ``make crossings`` on commit 69c83d7, doc/crossings.rst
+   * - R44
+     - the trip bench's trim pins fell with its last points, switching the
+       mux at once, and ngspice stopped there at ss_cold in one sample
+     - medium
+     - the pins are held 1 us past the end
+       (doc/failures/trim-pins-at-end.rst)
+     - rows trip_trimmed, trip_untrimmed and hysteresis, run P
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1
