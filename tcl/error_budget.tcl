@@ -153,7 +153,8 @@ proc budget::preamble {run} {
         "- Divider is what is left: the change of the divider's ratio with temperature and" \
         "  the departure of the real tap steps from the trim law." \
         "" \
-        "The nominal column is a run without mismatch at the same corner. Its drift terms" \
+        "The nominal column is a run without mismatch at the same corner, made by" \
+        "make error-budget on the same commit. Its drift terms" \
         "are the systematic part. The mismatch residual of a sample is its own drift terms" \
         "minus the nominal ones, so the worst sample's column adds up to its error. At tt" \
         "the trip point is trimmed and judged at 27 C, so only the quantisation and the" \

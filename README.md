@@ -27,58 +27,77 @@ reset is released.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn and no model
-is built yet), from run O: `bash .ci/run` on a clean clone of commit a475f2f
-with an empty HOME, 2026-12-25, on 8 cores, which ended SIGNOFF OPEN with
-every run at every corner and sample finished. Its wall and CPU times are
-given below. The earlier sign-off runs H to N of `signoff run
-signoff/taut_rail.toml` (H on commit f72c1d5 to N on commit f0f8ad2 with the
-trip deck's 50 ns steps) are the ones that findings R29 to R36 of the design
-review come from. The mismatch rows sample 10 seeds at each corner.
+is built yet), from run P: `signoff run signoff/taut_rail.toml` on commit
+a5ab916, 2026-12-26, on 8 cores, which ended SIGNOFF OPEN with every row
+that it runs met and every run at every corner and sample finished. Each
+cell gives the worst figure at that corner (the range over the 10 mismatch
+samples for the trip rows, and over 10 samples at ss_cold for
+ready_mismatch), and in brackets its margin to the nearer limit. The last
+column is the least margin over the corners. A blank cell is a corner that
+the row does not name. vref_drift runs its own temperatures, so its ss_cold
+and ff_cold columns stand for ss and ff at -40, 27 and 125 C. The rows after
+psrr_1mhz in the configuration are the project's own: reset_held_slow,
+ready_after_settle, ready_mismatch, vcore_release, vref_drift, psrr_1mhz,
+second_state, ready_in_second_state, no_reset_on_steps, and the two
+crossing rows wakeup_high_supply (ss_cold with VDD at 3.6 V) and
+reset_held_low_supply (ff corners with VDD at 3.0 V, 100 us ramp).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | least margin |
 |---|---|---|---|---|---|---|---|
-| trip_trimmed | 2.807 to 2.893 V | 2.839 to 2.861 | 2.845 to 2.869 | 2.847 to 2.867 | 2.853 to 2.871 | 2.833 to 2.853 | met on the schematic; extraction pending |
-| trip_untrimmed | 2.7075 to 2.9925 V | 2.829 to 2.869 | 2.851 to 2.893 | 2.857 to 2.897 | 2.831 to 2.871 | 2.813 to 2.853 | met on the schematic; extraction pending |
-| hysteresis | 40 to 80 mV | 56.9 to 59.1 | 57.4 to 59.7 | 56.9 to 59.2 | 57.5 to 58.7 | 56.4 to 57.6 | met on the schematic; extraction pending |
-| detection_delay | at most 5 us | 1.73 | 2.24 | 2.02 | 1.33 | 1.29 | met on the schematic; extraction pending |
-| reset_held, 10 and 100 us ramps | at most 0.12 V | 0.07 uV | 0.01 uV | 0.82 uV | 0.06 uV | 20.8 uV | met |
-| wakeup | at most 25 us | 17.5 | 22.5 | 18.5 | 18.5 | 17.5 | met |
-| flag_after_settle | at least 0 us | 4.37 | 4.81 | 4.36 | 6.61 | 8.02 | met |
-| active_current | at most 40 uA | 16.7 | | | | | met |
-| powerdown_current | at most 1 uA at ff_hot | | | | | 0.0092 | met |
-| hbt_stress | at most 1.2 V | 0.873 | 0.988 | 0.727 | 1.000 | 0.732 | met |
-| function_typical | 0 violations | 0 | | | | | met |
-| function | 0 violations | 0 | 0 | 0 | 0 | 0 | met |
-| loop_stability | at least 45 deg | 87.1 | 85.6 | 85.5 | 89.3 | 89.3 | met |
-| startup_bandgap | at most 25 us | 12.3 | 14.2 | 14.7 | 11.2 | 11.0 | met |
-| startup_bias | at most 25 us | 10.1 | 10.2 | 10.0 | 10.1 | 10.0 | met |
-| reset_held_slow (own), 10 ms ramps | at most 0.12 V | 0.07 uV | 0.01 uV | 0.83 uV | 0.07 uV | 20.8 uV | met |
-| ready_after_settle (own) | at most 1% | 0.060 | 0.012 | 0.277 | 0.057 | 0.036 | met |
-| vcore_release (own) | 0.75 to 1.0 V | 0.847 | 0.878 | 0.861 | 0.822 | 0.903 | met |
-| vref_drift (own) | at most 0.4% | 0.263 | 0.336 | | 0.357 | | met |
-| psrr_1mhz (own) | at least 40 dB | 49.2 | 49.8 | 41.0 | 41.0 | 42.2 | met |
-| no_reset_on_steps (own) | 0 resets | 0 | 0 | 0 | 0 | 0 | met |
-| trip_trimmed_1pct (stretch) | 2.8215 to 2.8785 V | as trip_trimmed | | | | | met |
-| ripple_shift (stretch) | -10 to 10 mV | 4.08 | -0.02 | 4.08 | 4.51 | 4.59 | met |
+| trip_trimmed | 2.80725 to 2.89275 V | 2.8387 to 2.8598 (31.5 mV) | 2.8436 to 2.8661 (26.7 mV) | 2.8531 to 2.8722 (20.5 mV) | 2.8536 to 2.8704 (22.4 mV) | 2.8407 to 2.8571 (33.4 mV) | 20.5 mV at ss_hot |
+| trip_untrimmed | 2.7075 to 2.9925 V | 2.8210 to 2.8714 (113.5 mV) | 2.8431 to 2.8906 (101.9 mV) | 2.8444 to 2.9011 (91.4 mV) | 2.8243 to 2.8704 (116.8 mV) | 2.8022 to 2.8571 (94.7 mV) | 91.4 mV at ss_hot |
+| hysteresis | 40 to 80 mV | 57.0 to 58.6 (17 mV) | 57.8 to 60.3 (17.8 mV) | 57.2 to 59.5 (17.2 mV) | 57.5 to 59.3 (17.5 mV) | 56.5 to 58.0 (16.5 mV) | 16.5 mV at ff_hot |
+| trip_trimmed_1pct (stretch) | 2.8215 to 2.8785 V | 2.8387 to 2.8598 (17.2 mV) | 2.8436 to 2.8661 (12.4 mV) | 2.8531 to 2.8722 (6.3 mV) | 2.8536 to 2.8704 (8.1 mV) | 2.8407 to 2.8571 (19.2 mV) | 6.3 mV at ss_hot |
+| detection_delay | at most 5 us | 1.75 (3.25 us) | 2.27 (2.73 us) | 1.98 (3.02 us) | 1.35 (3.65 us) | 1.29 (3.71 us) | 2.73 us at ss_cold |
+| ripple_shift (stretch) | -10 to 10 mV | 0.208 (9.79 mV) | 0.086 (9.91 mV) | -0.036 (9.96 mV) | 4.67 (5.33 mV) | 4.73 (5.27 mV) | 5.27 mV at ff_hot |
+| reset_held | at most 0.12 V | 0.07 uV (120.0 mV) | 0.00 uV to 0.01 uV (120.0 mV) | 0.82 uV (120.0 mV) | 0.06 uV (120.0 mV) | 20.77 uV (120.0 mV) | 120.0 mV at ff_hot |
+| wakeup | at most 25 us | 20.5 (4.49 us) | 23.5 (1.49 us) | 20.5 (4.49 us) | 19.5 (5.49 us) | 17.5 (7.49 us) | 1.49 us at ss_cold |
+| flag_after_settle | at least 0 us | 7.26 (7.26 us) | 5.65 (5.65 us) | 6.17 (6.17 us) | 7.59 (7.59 us) | 7.97 (7.97 us) | 5.65 us at ss_cold |
+| active_current | at most 40 uA | 17.0 (23 uA) |  |  |  |  | 23 uA at tt |
+| powerdown_current | at most 1 uA |  |  |  |  | 9.47 nA (0.991 uA) | 0.991 uA at ff_hot |
+| hbt_stress | at most 1.2 V | 0.87 (329.6 mV) | 0.988 (211.5 mV) | 0.724 (476.2 mV) | 1.00 (198.3 mV) | 0.73 (470.4 mV) | 198.3 mV at ff_cold |
+| function_typical | 0 violations | 0 |  |  |  |  | none allowed |
+| function | 0 violations | 0 | 0 | 0 | 0 | 0 | none allowed |
+| loop_stability | at least 45 deg | 89.7 (44.7 deg) | 88.5 (43.5 deg) | 88.7 (43.7 deg) | 91.1 (46.1 deg) | 91.3 (46.3 deg) | 43.5 deg at ss_cold |
+| startup_bandgap | at most 25 us | 12.3 (12.7 us) | 14.2 (10.8 us) | 15.2 (9.81 us) | 11.3 (13.7 us) | 11.3 (13.7 us) | 9.81 us at ss_hot |
+| startup_bias | at most 25 us | 10.1 (14.9 us) | 10.2 (14.8 us) | 10.1 (14.9 us) | 10.1 (14.9 us) | 10.0 (15 us) | 14.8 us at ss_cold |
+| reset_held_slow | at most 0.12 V | 0.07 uV (120.0 mV) | 0.01 uV (120.0 mV) | 0.82 uV (120.0 mV) | 0.07 uV (120.0 mV) | 20.78 uV (120.0 mV) | 120.0 mV at ff_hot |
+| ready_after_settle | at most 1 % | 0.0138 (0.986 %) | 0.00861 (0.991 %) | 0.0944 (0.906 %) | 0.0665 (0.933 %) | 0.1 (0.9 %) | 0.9 % at ff_hot |
+| ready_mismatch | at most 25 us |  | 21.0 to 21.8 (3.19 us) |  |  |  | 3.19 us at ss_cold |
+| vcore_release | 0.75 to 1 V | 0.847 (97.2 mV) | 0.877 (123.4 mV) | 0.861 (110.7 mV) | 0.822 (71.6 mV) | 0.903 (97.2 mV) | 71.6 mV at ff_cold |
+| vref_drift | at most 0.4 % | 0.265 (0.135 %) | 0.329 (0.0714 %) |  | 0.358 (0.042 %) |  | 0.042 % at ff_cold |
+| psrr_1mhz | at least 40 dB | 48.9 (8.88 dB) | 49.8 (9.76 dB) | 54.0 (14 dB) | 46.6 (6.63 dB) | 47.1 (7.09 dB) | 6.63 dB at ff_cold |
+| second_state | at most 0.2 % | 0.00025 (0.200 %) | 0.000331 (0.200 %) | 0.000413 (0.200 %) | 0.00025 (0.200 %) | 0.000335 (0.200 %) | 0.2 % at ss_hot |
+| ready_in_second_state | at most 1 % | 0.144 (0.856 %) | 0.0942 (0.906 %) | 0.204 (0.796 %) | 0.122 (0.878 %) | 0.185 (0.815 %) | 0.796 % at ss_hot |
+| no_reset_on_steps | 0 resets | 0 | 0 | 0 | 0 | 0 | none allowed |
+| wakeup_high_supply | at most 25 us |  | 23.5 (1.49 us) |  |  |  | 1.49 us at ss_cold |
+| reset_held_low_supply | at most 0.12 V |  |  |  | 0.07 uV (120.0 mV) | 20.77 uV (120.0 mV) | 120.0 mV at ff_hot |
 
-In power-down at ff_hot the supply deck reads 1.42 nA in the bias cell,
-1.53 nA in the bandgap, 6.08 nA in sense_core and 0.18 nA in the level
-shifter. A blank cell is a
-corner that the row does not name. vref_drift runs its own temperatures, so
-its ss_cold and ff_cold columns stand for ss and ff at -40, 27 and 125 C.
+Run P took 15 min 11 s of wall time on a machine shared with
+other simulations and 91.2 minutes of summed CPU time. The earlier sign-off
+runs H to O (O being the CI run of commit a475f2f) are the ones that
+findings R29 to R36 and R42 of the design review come from.
 
-Over 8 mismatch samples at ss_cold (`make startup-mismatch`, 2026-12-25),
-ready rose 6.69 to 6.94 us after pd release in every sample, with vref
-within 0.018% of its final value. The bandgap's mismatch run (`make
-bandgap-mismatch`, doc/bandgap_mismatch.rst) gave sigma(vref) of 0.514% and a
-residual after the 27 C trim of 0.106% at -40 C and 0.164% at 125 C.
+The error budget of the trimmed trip point, per corner and term by term with
+the worst sample beside the nominal run, is in doc/error_budget.rst (from
+run P's samples and `make error-budget`). The crossings of process, supply
+and passives that the specification's ranges allow are in doc/crossings.rst
+(`make crossings`), with what they found and what is still open.
+
+In power-down at ff_hot the supply deck of run P reads 9.47 nA in all. Over 8
+mismatch samples at ss_cold on the circuit of commit 2cbcc0e (`make
+startup-mismatch`, 2026-12-25), vref came within 1% 6.69
+to 6.94 us and ready rose 13.51 to 14.20 us after pd release. The bandgap's
+mismatch run (`make bandgap-mismatch`, doc/bandgap_mismatch.rst) gave
+sigma(vref) of 0.514% and a residual after the 27 C trim of 0.106% at -40 C
+and 0.164% at 125 C. Hysteresis at trim codes 1000 and 0111
+(`make hysteresis-codes`, on the circuit of commit a0c2c16) read 48.1 to
+51.0 mV and 65.4 to 69.0 mV over ss_cold, ss_hot, ff_cold and ff_hot.
 
 The whole-circuit cycle bench at tt (`signoff sim signoff/taut_rail.toml
 cycle --corner tt`, alone on this 8-core machine) took 19 min on commit
 988b52b and 2 min 21 s on commit abcfc4e, which runs 144 HBT units in place
-of 400 and the sequencer's cells in Icarus. Run O took 11 min 12 s of wall time
-and 83.7 minutes of summed CPU time (ngspice, with the netlisting,
-synthesis and Tcl tests besides).
+of 400 and the sequencer's cells in Icarus.
 
 ## Commands
 
