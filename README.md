@@ -74,7 +74,11 @@ reset_held_low_supply (ff corners with VDD at 3.0 V, 100 us ramp).
 | reset_held_low_supply | at most 0.12 V |  |  |  | 0.07 uV (120.0 mV) | 20.77 uV (120.0 mV) | 120.0 mV at ff_hot |
 
 Run P took 15 min 11 s of wall time on a machine shared with
-other simulations and 91.2 minutes of summed CPU time. The earlier sign-off
+other simulations and 91.2 minutes of summed CPU time. Run Q, `bash .ci/run`
+on a clean clone of commit 2c695f0 with an empty HOME, ended SIGNOFF OPEN
+with every figure equal to run P's, in 17 min 47 s of wall time and 101.7
+minutes of CPU time for the whole job (netlisting, synthesis and tests
+included), while two other ngspice runs shared the 8 cores throughout. The earlier sign-off
 runs H to O (O being the CI run of commit a475f2f) are the ones that
 findings R29 to R36 and R42 of the design review come from.
 
