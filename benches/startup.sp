@@ -12,7 +12,7 @@ vmeter_cmp ib_cmp_out ib_cmp 0
 vmeter_bg ib_bg_out ib_bg 0
 xbandgap vdd vss pd ib_bg vref vref ready bandgap
 xsense vdd vss pd ready trim3 trim2 trim1 trim0 vref ib_cmp vdd_ok sense_core
-xshift vdd vss vcore vdd_ok ready rst_n level_shifter
+xshift vdd vss vcore vdd_ok ready pd rst_n level_shifter
 xsequencer vcore vss clk rst_n valid wakeup_sequencer
 xwire_vref vref vss cparasitic C=25f
 xwire_ready ready vss cparasitic C=20f

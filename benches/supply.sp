@@ -13,7 +13,7 @@ vmeter_shift vdd vdd_shift 0
 xbias vdd_bias vss pd ib_cmp ib_bg bias
 xbandgap vdd_bandgap vss pd ib_bg vref vref ready bandgap
 xsense vdd_sense vss pd ready trim3 trim2 trim1 trim0 vref ib_cmp vdd_ok sense_core
-xshift vdd_shift vss vcore vdd_ok ready rst_n level_shifter
+xshift vdd_shift vss vcore vdd_ok ready pd rst_n level_shifter
 xsequencer vcore vss clk rst_n valid wakeup_sequencer
 xwire_vref vref vss cparasitic C=25f
 xwire_ready ready vss cparasitic C=20f

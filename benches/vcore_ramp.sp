@@ -10,12 +10,13 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 2
 rvdd_ok vdd vdd_ok 10k
 rready vdd ready 10k
+rpd pd 0 10k
 
 * core rail from 0 V, down to 0 V in 1 us at fall, back up after off
 vcore_source core_source 0 pwl(0 0 {ramp} {vcore} {fall} {vcore} {fall+1u} 0 {fall+1u+off} 0 {fall+1u+off+back} {vcore})
 rcore core_source vcore 1
 
-xdut vdd 0 vcore vdd_ok ready rst_n level_shifter
+xdut vdd 0 vcore vdd_ok ready pd rst_n level_shifter
 
 .save v(vcore) v(rst_n)
 

@@ -3,7 +3,7 @@
 xbias vdd vss pd ib_cmp ib_bg bias
 xbandgap vdd vss pd ib_bg vref vref ready bandgap
 xsense vdd vss pd ready trim3 trim2 trim1 trim0 vref ib_cmp vdd_ok sense_core
-xshift vdd vss vcore vdd_ok ready rst_n level_shifter
+xshift vdd vss vcore vdd_ok ready pd rst_n level_shifter
 xsequencer vcore vss clk rst_n valid wakeup_sequencer
 
 * wire loads, estimated from a 150 um by 120 um floorplan

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -500 -360 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -500 -320 0 0 {name=p3 lab=vcore}
 C {devices/ipin.sym} -500 -280 0 0 {name=p4 lab=vdd_ok}
 C {devices/ipin.sym} -500 -240 0 0 {name=p5 lab=ready}
+C {devices/ipin.sym} -500 -160 0 0 {name=p7 lab=pd}
 C {devices/opin.sym} -500 -200 0 0 {name=p6 lab=rst_n}
 T {ready input} -1100 -760 0 0 0.3 0.3 {}
 T {ready straight on M2 would release rst_n at about one threshold over vss, well
@@ -47,7 +48,7 @@ T {far stronger than the pull-up at the lowest vdd_ok} -20 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l5 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=ready_buffered}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=qualified}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matches M1} -20 150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M3 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -217,3 +218,35 @@ C {devices/lab_pin.sym} 1780 700 0 0 {name=l136 sig_type=std_logic lab=core_off}
 C {devices/lab_pin.sym} 1820 730 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 700 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {minimum, empties C1 in tens of ns at full gate drive} 1760 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 100 0 0 {name=M35 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 70 0 0 {name=l301 sig_type=std_logic lab=qualified}
+C {devices/lab_pin.sym} 230 100 0 0 {name=l302 sig_type=std_logic lab=vdd_valid}
+C {devices/lab_pin.sym} 270 130 0 0 {name=l303 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 100 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {M35: with vdd_valid low the stack is off, whatever vdd_ok and ready read} 230 150 0 0 0.15 0.15 {}
+T {vdd qualifier} -1100 340 0 0 0.3 0.3 {}
+T {vdd_ok and ready are not defined below about 1.5 V of vdd, and after a fast fall
+they can read high at vdd. The chain holds vdd_valid low until vdd passes two hv
+pmos thresholds and one hv nmos threshold (1.2 to 2.2 V over the corners), above
+the supply at which the bandgap's headroom check clears ready.} -1100 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 600 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1080 630 0 0 {name=l311 sig_type=std_logic lab=chain_top}
+C {devices/lab_pin.sym} -1120 600 0 0 {name=l312 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} -1080 570 0 0 {name=l313 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1080 600 0 0 {name=l314 sig_type=std_logic lab=vdd}
+T {M32: off in power-down, so the chain draws no current} -1140 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 760 0 0 {name=M33 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1080 790 0 0 {name=l315 sig_type=std_logic lab=chain_mid}
+C {devices/lab_pin.sym} -1120 760 0 0 {name=l316 sig_type=std_logic lab=chain_mid}
+C {devices/lab_pin.sym} -1080 730 0 0 {name=l317 sig_type=std_logic lab=chain_top}
+C {devices/lab_pin.sym} -1080 760 0 0 {name=l318 sig_type=std_logic lab=chain_top}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 900 0 0 {name=M34 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1080 930 0 0 {name=l319 sig_type=std_logic lab=vdd_valid}
+C {devices/lab_pin.sym} -1120 900 0 0 {name=l320 sig_type=std_logic lab=vdd_valid}
+C {devices/lab_pin.sym} -1080 870 0 0 {name=l321 sig_type=std_logic lab=chain_mid}
+C {devices/lab_pin.sym} -1080 900 0 0 {name=l322 sig_type=std_logic lab=chain_mid}
+T {M33, M34: wide, so each drops close to its threshold at 0.3 to 1 uA} -1140 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} -800 900 0 0 {name=R3 w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {devices/lab_pin.sym} -800 870 0 0 {name=l323 sig_type=std_logic lab=vdd_valid}
+C {devices/lab_pin.sym} -800 930 0 0 {name=l324 sig_type=std_logic lab=vss}
+T {R3: 3.5M. A resistor, not a weak mos, so vdd_valid falls within 0.1 us at any vdd} -770 960 0 0 0.15 0.15 {}

@@ -26,6 +26,9 @@ T {vdd_ok} -75 -66 0 0 0.15 0.15 {}
 L 4 -100 -40 -80 -40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=ready dir=in}
 T {ready} -75 -46 0 0 0.15 0.15 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=pd dir=in}
+T {pd} -75 -26 0 0 0.15 0.15 {}
 L 4 80 -20 100 -20 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=rst_n dir=out}
 T {rst_n} 75 -26 0 1 0.15 0.15 {}
