@@ -22,14 +22,34 @@ rpd pd_source pd 1k
 * latch half-powered
 vvcore vcore 0 pwl(0 0 5u {vcore})
 
-* the clock starts at pd release, since the sequencer is held in reset before
-
-vclock clock_source 0 pulse(0 {vcore} 20.5u 5n 5n 495n 1u)
+* the clock starts at pd release, since the sequencer is held in reset before.
+* With worst_phase=1 it stays low until rst_n passes half of vcore, and its
+* first rising edge comes one period later less 2 ns. Edges while rst_n is low
+* change nothing, so this is the phase in which the synchroniser just misses
+* an edge.
+.param worst_phase=0
+.csparam worst_phase_run={worst_phase}
+.csparam core_half={vcore/2}
+.param clock_start={20.5u + worst_phase}
+vclock clock_source 0 pulse(0 {vcore} {clock_start} 5n 5n 495n 1u)
 rclock clock_source clk 1k
 
 .control
 save v(vcore) v(rst_n) v(valid) v(xdut.vref) v(xdut.xsense.vtap)
-tran 10n 65u 0 50n
+if worst_phase_run > 0
+  stop when time > 20u
+  tran 10n 65u 0 50n
+  delete all
+  stop when v(rst_n) > $&core_half
+  resume
+  delete all
+  let clock_high = core_half * 2
+  let first_edge = time[length(time) - 1] + 1u - 4.5n
+  alter @vclock[pulse] = [ 0 $&clock_high $&first_edge 5n 5n 495n 1u ]
+  resume
+else
+  tran 10n 65u 0 50n
+end
 let half = v(vcore)[length(v(vcore)) - 1] / 2
 
 * settled once vref and the tap are within 0.2% of their final values and rst_n is high
@@ -55,5 +75,10 @@ let settled_us = (settled - 20u) * 1e6
 let valid_us = (flagged - 20u) * 1e6
 let settle_margin_us = (flagged - settled) * 1e6
 print released_us settled_us valid_us settle_margin_us
+
+if worst_phase_run > 0
+  let valid_late_us = valid_us
+  print valid_late_us
+end
 .endc
 .end

@@ -5,7 +5,7 @@ taut-rail monitors the 3.3 V rail of an automotive LIN transceiver in IHP
 SG13G2 and holds the 1.2 V core in reset while the rail is too low, while its
 own reference is not ready, and during power-down. Its falling trip point is
 2.85 V after a one-temperature trim, and a valid flag follows the release of
-reset by ten clock cycles.
+reset by eight clock cycles.
 
 Pins
 ----
@@ -67,8 +67,16 @@ the supply is absent or starved. The level shifter takes ready through two hv
 inverters whose threshold lies at 0.59 to 0.68 of VDD over the corners, so
 rst_n is released only once ready is well above half of VDD. A power-on clear
 on vcore holds rst_n low while the core rail rises. After rst_n rises, the
-sequencer synchronises the release over two clock edges and counts eight more
+sequencer synchronises the release over two clock edges and counts six more
 before valid rises.
+
+A fast brown-out can leave vdd_ok and ready reading high at a VDD too low for
+their own logic, and both rise with VDD when it returns. A third hv NMOS at
+the foot of the stack is therefore gated by a chain of two hv PMOS diodes
+from VDD, which keeps the stack off below 1.2 to 2.2 V of VDD over the
+corners, above the supply at which the bandgap's headroom check clears
+ready. The chain has no state of its own, so brown-outs of any depth and
+length find reset asserted on the return.
 
 pd high opens the divider at its VDD end, clamps the tap to vss, switches off
 the bias generator and the bandgap, and forces vdd_ok and ready low. Only

@@ -3,9 +3,9 @@
 * (timestep too small) at clock edges; see doc/failures/kit-flip-flop-stall.rst
 .subckt wakeup_sequencer vcore vss clk rst_n valid
 
-* gate load of the reset and clock pins, seven flip-flops
-xreset rst_n vss cparasitic C=25f
-xclock clk vss cparasitic C=20f
+* gate load of the reset and clock pins, six flip-flops
+xreset rst_n vss cparasitic C=21f
+xclock clk vss cparasitic C=17f
 
 * pins sampled at half the core rail, with no unknown band: a clock edge
 * that the bridge passed as 0, x, 1 was two posedges in Icarus, and the
