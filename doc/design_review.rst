@@ -6,9 +6,9 @@ were built into the first cut of every block. A second reading of the plan
 and the specification added cases 1 to 5 (R8 to R12 below). Each row names
 the failing case, its severity, the fix, and the test or run that covers it.
 The figures that these runs produce are in the README's table of results.
-The figures in the fix column come from the block designers' own decks,
-run by hand at tt, ss_cold and ff_hot on 2026-12-25 and not committed; the
-bandgap mismatch figure is the run recorded in bandgap_mismatch.rst.
+The figures in the fix column of R1 to R12 come from single-block decks run
+outside CI at tt, ss_cold and ff_hot on 2026-12-25, which were not committed.
+The bandgap mismatch figure is the run recorded in bandgap_mismatch.rst.
 
 A review of the first landing (its netlists read, its failing power-up runs
 reproduced at ff_cold, tt and ff_hot, no mismatch sampled) added R13 to R21.
@@ -234,7 +234,9 @@ README; single benches name their command.
      - partly fixed: 144 units (72 and 72); sigma(vref) 0.514% and a
        residual after the 27 C trim of 0.106% at -40 C and 0.164% at 125 C
        (make bandgap-mismatch), above the 0.45% aimed at, because the 8 to 1
-       mirror and the resistor ratios add to the HBTs' part; bench steps
+       mirror and the resistor ratios add to the HBTs' part. This stands,
+       because the trimmed trip point holds its 1% with 10 mismatch samples
+       at every corner (row trip_trimmed, run P); bench steps
        follow the signals and the sequencer's cells run in Icarus (R29); the
        cycle bench at tt takes 2 min 21 s against 19 min before on this
        machine, and run O 83.7 summed CPU minutes

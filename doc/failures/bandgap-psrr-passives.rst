@@ -127,7 +127,7 @@ The last column comes from::
     signoff sim signoff/taut_rail.toml psrr --samples 0 -j 3 --out build/psrr
     signoff sim benches/crossings.toml psrr --corner CROSSING --samples 0 --out build/psrr_CROSSING
 
-and the two before it from the same decks, run by hand on the earlier
+and the two before it from the same decks, run outside CI on the earlier
 netlists.
 
 Stops in the stress deck

@@ -77,7 +77,7 @@ is high, at most 1%, from 0.2 us after the start) keep the case::
      - 85.2 to 89.5 deg (12 of 13)
      - 88.3 to 91.5 deg
 
-The before figures come from the recovery deck run by hand on the
+The before figures come from the recovery deck run outside CI on the
 schematic of commit 3743c58 with the same corners. The loop figures come
 from::
 

@@ -4,7 +4,7 @@ Sequencer clocked twice on one edge in the analog benches
 After the clear discharge was added to the level shifter, the wake bench of
 a sign-off run on commit 3743c58 read valid 1 us later than run O at tt,
 ss_cold and ss_hot, with rst_n rising at the same moment to 0.1 ns (both
-decks rerun by hand at ss_cold). The sequencer needs ten clock edges after rst_n rises
+decks rerun outside CI at ss_cold). The sequencer needs ten clock edges after rst_n rises
 (two in the synchroniser, eight counted), but in run O and in some runs
 since, valid rose after nine. Which runs counted nine depended only on where
 ngspice placed its time points.
