@@ -32,7 +32,7 @@ vclk clk 0 0
 
 .control
 save v(vdd) v(vcore) v(rst_n) v(xdut.vdd_ok) v(xdut.ready)
-tran 50n 340u 0 50n
+tran 100n 340u 0 100n
 let half = v(vcore)[0] / 2
 
 meas tran rising_trip_v find v(vdd) when v(xdut.vdd_ok)=1.0 rise=1 td=40u
