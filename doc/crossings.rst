@@ -363,15 +363,17 @@ corners.
   1.0 V. The level shifter's detector sets its threshold with an rhigh
   resistor against MOS devices.
 - The slowramp bench stopped at ff_cold_3v0 (10.42 ms, in its 0.5 mV/us
-  trip section) and at ff_hot_passives_wcs (15.18 ms, on the 10 ms ramp
-  down), each as VDD passed the falling trip point. In the first runs it
-  stopped at ff_cold_passives_wcs at 14.0 ms. Its steps are 1 us, coarser
-  than the 50 ns at which the trip bench takes the comparator's snap, and
-  finer steps over 22 ms would double its share of CI.
-- The stress bench stopped at ff_cold_3v0 (9.66 us into its 10 us ramp) and
-  at ff_cold_passives_wcs (100.8 us, at the end of its 100 us ramp), with
-  every node at NaN. No switching loop was found, and a copy at 2 ns steps
-  passes (doc/failures/bandgap-psrr-passives.rst).
+  trip section, as the comparator's output crossed mid-rail) and at
+  ff_hot_passives_wcs (15.18 ms, on the 10 ms ramp down at VDD = 2.42 V, as
+  the bandgap's headroom check dropped ready). In the first runs it stopped
+  at ff_cold_passives_wcs at 14.0 ms.
+- The stress bench stopped at ff_cold_3v0 (9.66 us into its 10 us ramp, as
+  the headroom check cleared) and at ff_cold_passives_wcs (100.8 us into its
+  first run, 9.8 us after the return from the brown-out, as ready rose).
+
+Each of these four stops is a Newton step that failed at a switching event
+and that ngspice carried into every shorter retry until all nodes were NaN.
+No circuit fault was found (doc/failures/crossing-stops.rst).
 
 First runs
 ----------

@@ -136,12 +136,13 @@ Stops in the stress deck
 With both fixes, the stress deck at the crossings stopped twice with every
 node of the solution at NaN, naming QA's first unit. At ff_cold_3v0 it
 stopped 9.66 us into its 10 us ramp (VDD 2.90 V), and at
-ff_cold_passives_wcs at 100.8 us, at the end of its 100 us ramp. A copy of
-the first run with 2 ns steps passed, and between 9.55 and 9.85 us no node
-moved faster than hok (9.6 V/us) and hd (7.5 V/us), which rises into Mhf's
-clamp as Mhr turns on. No switching loop was found. The same deck with its
-ramp moved in small steps stopped in 1 of 80 ramps from 9.0 to 11.0 us
-(only the 10.0 us ramp) and in 0 of 32 ramps from 96 to 104 us, against 0
-of 80 and 2 of 32 (near VDD = 0.44 V) for the circuit of 3743c58. The rate
-is of the same order as before, and the cause is not found. The case stays
-on the pending list.
+ff_cold_passives_wcs 100.8 us into its first run, 9.8 us after VDD returned
+from the brown-out. A copy of the first run with 2 ns steps passed, and
+between 9.55 and 9.85 us no node moved faster than hok (9.6 V/us) and hd
+(7.5 V/us), which rises into Mhf's clamp as Mhr turns on. No switching loop
+was found. The same deck with its ramp moved in small steps stopped in 1 of
+80 ramps from 9.0 to 11.0 us (only the 10.0 us ramp) and in 0 of 32 ramps
+from 96 to 104 us, against 0 of 80 and 2 of 32 (near VDD = 0.44 V) for the
+circuit of 3743c58. The second set moved the ramp of the second run, not the
+part of the first run where ff_cold_passives_wcs stops. Both stops are failed
+Newton steps that ngspice carries into its retries (crossing-stops.rst).
