@@ -120,7 +120,13 @@ is only the first device checked (hbt-array-convergence.rst).
 
 A retry does not always fail. The earlier failure of the slowramp at
 ff_cold_3v0 ended inside the rails and that of the slowramp at
-ff_hot_passives_wcs with rdy_n at -40 V, and both retries converged.
+ff_hot_passives_wcs with rdy_n at -40 V, and both retries converged. Failed
+steps are common in runs that pass. With one probe instance the stress deck
+at ff_cold failed 6 steps and at tt 4, all recovered. Three of those at
+ff_cold (16.2, 64.9 and 97.5 us) and one at tt (17.3 us) are the same ready
+rise, with the same cycling of dly, rdy_n and ready. At ff_cold_passives_wcs
+the ready rises at 20.1 and 68.7 us failed and recovered, and the third, at
+100.8 us, stopped the run.
 
 Why it stands
 -------------
@@ -158,7 +164,10 @@ On the circuit of commit f95bcc7::
     signoff sim benches/crossings.toml slowramp --corner ff_cold_3v0 --samples 0 --out build/r48/slowramp_ff_cold_3v0
     signoff sim benches/crossings.toml slowramp --corner ff_hot_passives_wcs --samples 0 --out build/r48/slowramp_ff_hot_passives_wcs
 
-stopped at 9.66378 us, 100.834 us, 10.4169 ms and 15.1842 ms. The iterates
+stopped at 9.66378 us, 100.834 us, 10.4169 ms and 15.1842 ms. The counts of
+failed steps come from copies of the run.sp that the same command writes with
+``signoff/taut_rail.toml`` and ``--corner ff_cold`` or ``--corner tt``, with a
+probe on vdd, vref, hd, hok, hq, dly, ready and vdd_ok from time 0. The iterates
 and device states come from copies of each run's run.sp and cells.spice with
 probe instances and saved operating-point values added, run with
 ``ngspice -b`` in the run's folder.
