@@ -15,8 +15,9 @@ rtie_trim1 trim1 vss 10k
 rtie_trim0 trim0 vss 10k
 
 * power-up, the rising trip point from below at 10 mV/us, then a brown-out
-* every 30 us: down in 0.5 us, a rest at its depth, back to vdd in 1 us
-.param t1=100u t2=130u t3=160u t4=190u t5=220u t6=250u t7=280u t8=310u
+* every 30 us: down in 0.5 us (the last in 0.1 us), a rest at its depth, back
+* to vdd in 1 us
+.param t1=100u t2=130u t3=160u t4=190u t5=220u t6=250u t7=280u t8=310u t9=340u
 vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd} 35u 2.70 40u 2.70 75u 3.05 80u {vdd}
 + {t1} {vdd} {t1+0.5u} 0.6 {t1+2.5u} 0.6 {t1+3.5u} {vdd}
 + {t2} {vdd} {t2+0.5u} 0.0 {t2+2.5u} 0.0 {t2+3.5u} {vdd}
@@ -25,22 +26,23 @@ vsupply supply 0 pwl(0 0 10u {vdd} 30u {vdd} 35u 2.70 40u 2.70 75u 3.05 80u {vdd
 + {t5} {vdd} {t5+0.5u} 1.5 {t5+3.5u} 1.5 {t5+4.5u} {vdd}
 + {t6} {vdd} {t6+0.5u} 2.0 {t6+2.5u} 2.0 {t6+3.5u} {vdd}
 + {t7} {vdd} {t7+0.5u} 2.5 {t7+2.5u} 2.5 {t7+3.5u} {vdd}
-+ {t8} {vdd} {t8+0.5u} 0.6 {t8+0.7u} 0.6 {t8+1.7u} {vdd} 340u {vdd})
++ {t8} {vdd} {t8+0.5u} 0.6 {t8+0.7u} 0.6 {t8+1.7u} {vdd}
++ {t9} {vdd} {t9+0.1u} 0.6 {t9+0.3u} 0.6 {t9+1.3u} {vdd} 370u {vdd})
 vpd pd 0 0
 vvcore vcore 0 {vcore}
 vclk clk 0 0
 
 .control
 save v(vdd) v(vcore) v(rst_n) v(xdut.vdd_ok) v(xdut.ready)
-tran 100n 340u 0 100n
+tran 100n 370u 0 100n
 let half = v(vcore)[0] / 2
 
 meas tran rising_trip_v find v(vdd) when v(xdut.vdd_ok)=1.0 rise=1 td=40u
 
 let reset_max_v = 0
 * start of each brown-out and of its return
-compose starts values 100u 130u 160u 190u 220u 250u 280u 310u
-compose rests values 2.5u 2.5u 2.5u 2.5u 3.5u 2.5u 2.5u 0.7u
+compose starts values 100u 130u 160u 190u 220u 250u 280u 310u 340u
+compose rests values 2.5u 2.5u 2.5u 2.5u 3.5u 2.5u 2.5u 0.7u 0.3u
 let returns = starts + rests
 let index = 0
 while index < length(starts)
