@@ -227,7 +227,7 @@ T {M35: with vdd_valid low the stack is off, whatever vdd_ok and ready read} 230
 T {vdd qualifier} -1100 340 0 0 0.3 0.3 {}
 T {vdd_ok and ready are not defined below about 1.5 V of vdd, and after a fast fall
 they can read high at vdd. The chain holds vdd_valid low until vdd passes two hv
-pmos thresholds and one hv nmos threshold (1.2 to 2.2 V over the corners), above
+pmos thresholds and one hv nmos threshold (1.4 to 2.3 V over the corners), above
 the supply at which the bandgap's headroom check clears ready.} -1100 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1100 600 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 630 0 0 {name=l311 sig_type=std_logic lab=chain_top}
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} -1080 930 0 0 {name=l319 sig_type=std_logic lab=vdd_vali
 C {devices/lab_pin.sym} -1120 900 0 0 {name=l320 sig_type=std_logic lab=vdd_valid}
 C {devices/lab_pin.sym} -1080 870 0 0 {name=l321 sig_type=std_logic lab=chain_mid}
 C {devices/lab_pin.sym} -1080 900 0 0 {name=l322 sig_type=std_logic lab=chain_mid}
-T {M33, M34: wide, so each drops close to its threshold at 0.3 to 1 uA} -1140 950 0 0 0.15 0.15 {}
+T {M33, M34: wide, so each drops close to its threshold at 1 to 3 uA} -1140 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} -800 900 0 0 {name=R3 w=0.5e-6 l=52e-6 model=rhigh body=vss spiceprefix=X b=4 m=1}
 C {devices/lab_pin.sym} -800 870 0 0 {name=l323 sig_type=std_logic lab=vdd_valid}
 C {devices/lab_pin.sym} -800 930 0 0 {name=l324 sig_type=std_logic lab=vss}

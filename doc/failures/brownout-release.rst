@@ -5,9 +5,10 @@ The brownout deck powers the macro up, then drops VDD from its corner value
 in 0.5 us to a depth between 0 and 2.5 V, rests there for 0.2 to 3 us and
 brings it back in 1 us, with vcore steady, pd low and trim 0000. It reads the
 highest rst_n from the start of each return until VDD passes the rising trip
-point. On the circuit of commit f95bcc7
-(`signoff sim signoff/taut_rail.toml brownout --corner CORNER --samples 0`)
-rst_n rose to the full core rail on some returns at every corner:
+point. On the circuit of commit f95bcc7, with the deck's first eight
+brown-outs (`signoff sim signoff/taut_rail.toml brownout --corner CORNER
+--samples 0`), rst_n rose to the full core rail on some returns at every
+corner:
 
 .. list-table::
    :header-rows: 1
@@ -47,14 +48,30 @@ Fix
 
 A third hv NMOS, M35, sits at the bottom of the stack with its gate on
 vdd_valid, the foot of a chain from VDD of two diode-connected hv PMOS
-(M33, M34) and a 3.5 MOhm rhigh resistor (R3). vdd_valid stays at vss until
+(M33, M34) and an rhigh resistor (R3) to vss. vdd_valid stays at vss until
 VDD exceeds two hv PMOS thresholds, and the stack then needs one hv NMOS
 threshold more. In a DC sweep of the stack against M3 the onset of
-conduction lies at 1.77 V (tt), 2.15 V (ss_cold), 1.58 V (ss_hot), 1.78 V
-(ff_cold) and 1.23 V (ff_hot), above the supply at which each corner's
-headroom check clears ready, and sense is below 2 mV at 2.7 V at every
-corner. The pull-down is a resistor, not a weak MOS, so vdd_valid falls with
-VDD at any depth instead of holding a state of its own. M32, a switch on pd,
-cuts the chain's 0.3 to 1.0 uA in power-down. With the fix the same command
-reads at most 21 uV on every return at all five corners, and rst_n is high
-again before each brown-out starts.
+conduction lies at 1.94 V (tt), 2.29 V (ss_cold), 1.79 V (ss_hot), 1.93 V
+(ff_cold) and 1.44 V (ff_hot), and at 1.36 to 1.89 V with the passives
+crossed, above the supply at which each corner's headroom check clears
+ready. sense is below 2 mV at 2.7 V at every corner. The pull-down is a
+resistor, not a weak MOS, so vdd_valid falls with VDD at any depth instead
+of holding a state of its own. M32, a switch on pd, cuts the chain's 1.1 to
+3.2 uA (at 3.0 V) in power-down.
+
+The first sizing had R3 at 3.4 MOhm, for 0.3 to 1.0 uA. The review of the
+qualifier found that the resistor's own substrate capacitance, about 50 fF
+at each end, then sets vdd_valid's fall to 0.17 to 0.47 us. In its reduced
+bench, with vdd_ok and ready held high, a fall to 0.6 V in 0.1 us with a
+0.2 us rest left rst_n high at ff_hot and ss_hot. R3 is now 0.85 MOhm, a
+fifth of the length, which brings that fall to tens of ns. With the macro's
+own vdd_ok and ready the deck's 0.1 us fall with a 0.2 us rest passes at
+ss_hot and ff_hot with either resistor, so the deck does not tell them
+apart.
+
+With the fix the same command reads at most 21 uV on every return at all
+five corners, and rst_n is high again before each brown-out starts.
+
+A brown-out shorter than the detection delay can pass without a reset. Once
+the stack opens, M3 lifts sense in 0.1 to 0.2 us, so the deck's rests are
+at least 0.2 us long.
