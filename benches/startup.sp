@@ -3,6 +3,9 @@
 .include sequencer_load.spice
 
 .param tramp=10u release=30u pd_high=1
+* slow_ramp=0 leaves out the 100 us ramp, which only the error at ready uses
+.param slow_ramp=1
+.csparam slow_ramp_run={slow_ramp}
 
 * the blocks wired as in taut_rail, with ammeters in the bias lines
 rsupply supply vdd 2
@@ -76,17 +79,20 @@ print ramp_10us_bandgap_us ramp_10us_bias_us ramp_10us_error_pct ramp_10us_ready
 
 * 100 us ramp with pd low; its settling times include the ramp, so only its
 * error at ready counts
-alterparam tramp=100u
-alterparam release=200u
-reset
-tran 10n 150u 0 50n
-meas tran vref_final find v(vref) at=150u
-meas tran vdd_final find v(vdd) at=150u
-let ready_level = vdd_final / 2
-meas tran ready_at when v(ready)=$&ready_level rise=last
-meas tran vref_at_ready find v(vref) at=$&ready_at
-let ramp_100us_error_pct = 100 * (vref_at_ready / vref_final - 1)
-print ramp_100us_error_pct
+let ramp_100us_error_pct = 0
+if slow_ramp_run > 0
+  alterparam tramp=100u
+  alterparam release=200u
+  reset
+  tran 10n 150u 0 50n
+  meas tran vref_final find v(vref) at=150u
+  meas tran vdd_final find v(vdd) at=150u
+  let ready_level = vdd_final / 2
+  meas tran ready_at when v(ready)=$&ready_level rise=last
+  meas tran vref_at_ready find v(vref) at=$&ready_at
+  let ramp_100us_error_pct = 100 * (vref_at_ready / vref_final - 1)
+  print ramp_100us_error_pct
+end
 
 * the first two cases' results sit in their own plots
 let bandgap_us = tran1.release_bandgap_us
