@@ -346,7 +346,9 @@ signoff/taut_rail.toml wake --corner ss_cold --at vdd=3.6 --samples 10``, on
 the circuit of commit a0c2c16), rst_n rose 13.96 to 14.75 us after pd
 release. The sequencer needs ten clock edges from there, so with the clock
 in the worst phase valid rises at most 24.75 us after the release, 0.25 us
-inside the limit.
+inside the limit. The sequencer now counts six cycles and the ready delay is
+shorter, and the row wakeup_worst_phase holds the same case, with the clock
+in its worst phase, to 23 us (doc/design_review.rst, R47).
 
 Open at the crossings
 ---------------------

@@ -20,8 +20,13 @@ corners, with ideal bias currents and no mismatch. The sign-off runs H to J
 of the issue that built those repairs added R29 to R36 from their own
 stops and violations. The crossings of process, supply and passives
 (doc/crossings.rst) added R37 to R41 and R43, and a wake-up figure that moved with
-an unrelated change added R42, and a stop in a sign-off run R44. Runs O and P are sign-off runs named in the
-README; single benches name their command.
+an unrelated change added R42, and a stop in a sign-off run R44. A review of
+the landing at commit f95bcc7 (CI on a clean clone and whole-macro decks at
+tt, ss_cold and ff_hot) added R45 to R48. The VDD qualifier that repairs R45
+went with the specification to a reviewer who had no part in it, who added
+R49 to R51 from reduced decks of its own, and the new vcore detector of R46
+went the same way and added R52 to R55. Runs O, P and R are sign-off runs
+named in the README; single benches name their command.
 
 .. list-table::
    :header-rows: 1
@@ -437,14 +442,17 @@ README; single benches name their command.
        (doc/failures/cosim-double-clock.rst)
      - rows wakeup, flag_after_settle and function, run P
    * - R43
-     - the slowramp and stress benches stop at some crossings (ff_cold_3v0,
-       ff_cold_passives_wcs, ff_hot_passives_wcs), the slowramp one where a
-       1 us step takes the comparator's snap, the stress one with no
-       switching loop found
+     - the slowramp and stress benches stop at four crossings (ff_cold_3v0,
+       ff_cold_passives_wcs, ff_hot_passives_wcs); in each, Newton fails on
+       one 150 to 340 ns step through a switching chain (the headroom check
+       at start-up and on the ramp down, ready's rise after the brown-out,
+       the comparator's output at the falling trip point), and ngspice
+       restarts PSP103 from the failed iterate until every node is NaN
      - medium
-     - not fixed; listed in signoff/pending (crossing-slowramp-stop,
-       crossing-stress-stops)
-     - ``make crossings`` on commit 69c83d7, doc/crossings.rst
+     - not fixed, no circuit fault found (R48); listed in signoff/pending
+       (crossing-slowramp-stop, crossing-stress-stops)
+     - ``make crossings`` on commit 69c83d7, doc/crossings.rst,
+       doc/failures/crossing-stops.rst
    * - R44
      - the trip bench's trim pins fell with its last points, switching the
        mux at once, and ngspice stopped there at ss_cold in one sample
@@ -452,6 +460,78 @@ README; single benches name their command.
      - the pins are held 1 us past the end
        (doc/failures/trim-pins-at-end.rst)
      - rows trip_trimmed, trip_untrimmed and hysteresis, run P
+   * - R45
+     - a short brown-out releases reset on its return: VDD from 3.3 V to
+       0.6 V in 0.5 us, 2 us there, back in 1 us; vdd_ok and ready keep
+       their high state at VDD and the stack conducts from about 0.7 V of
+       VDD, so rst_n rises to vcore for 0.22 us at VDD 0.70 to 1.30 V (tt)
+     - high
+     - M35 at the foot of the stack, gated by vdd_valid from two hv PMOS
+       diodes and R3 from VDD, so the stack cannot conduct below 1.44 to
+       2.29 V of VDD over the corners (doc/failures/brownout-release.rst)
+     - brownout deck (row reset_held_brownout), `signoff sim
+       signoff/taut_rail.toml brownout --corner CORNER --samples 0`: highest
+       rst_n 1.081 to 1.322 V at the five corners before the fix, at most
+       21 uV after; run R
+   * - R46
+     - the power-on clear's release point reads 1.017 V at ss_hot with bcs
+       passives and 0.748 V at ff_hot with wcs passives, and with ready low
+       through a vcore dropout and rising during the return rst_n is
+       released from about 0.49 V of vcore
+     - medium
+     - RESULT_R46
+     - RUN_R46
+   * - R47
+     - wake-up has 1.49 us of margin at ss_cold with the clock in one
+       phase; with rst_n at 13.96 to 14.75 us over 10 samples at 3.6 V and
+       the clock in its worst phase valid can come at 24.75 us
+     - medium
+     - the sequencer counts six cycles instead of eight, and the bandgap's
+       ready delay capacitor Cd is 23.3 um instead of 24 um, which moves
+       rst_n about 0.6 us earlier at ss_cold; the wake deck's worst_phase
+       mode holds the clock until rst_n rises, so the first edge that can
+       count comes one period less 2 ns later
+     - row wakeup_worst_phase (ss_cold, 3.6 V, 10 samples, at most
+       23 us): 21.41 to 22.32 us; flag_after_settle at least 3.20 us at the
+       five corners (`signoff sim signoff/taut_rail.toml wake`); run R
+   * - R48
+     - the stress and slowramp benches stop at ff_cold_3v0, ff_cold with
+       wcs passives and ff_hot with wcs passives, with every node at NaN
+     - medium
+     - not fixed, no circuit fault found: at each stop Newton fails on one
+       step through a normal switching event and ngspice restarts the PSP
+       devices from the failed iterate; no deck of one to three devices
+       stops (doc/failures/crossing-stops.rst)
+     - the four runs of doc/failures/crossing-stops.rst; signoff/pending
+       (crossing-slowramp-stop, crossing-stress-stops)
+   * - R49
+     - review of the qualifier: with R3 at 3.4 MOhm its own substrate
+       capacitance (about 50 fF at each end) holds vdd_valid for 0.17 to
+       0.47 us after VDD falls, so in a reduced bench with vdd_ok and ready
+       held high a fall to 0.6 V in 0.1 us with a 0.2 us rest left rst_n
+       high at ff_hot and ss_hot
+     - high
+     - R3 is 0.85 MOhm (4 bends instead of 19), so vdd_valid falls in tens
+       of ns; the chain draws 1.1 to 3.2 uA at 3.0 V
+     - the brownout deck's last brown-out (0.1 us fall, 0.2 us rest), which
+       passes with either resistor in the whole macro because vdd_ok and
+       ready fall there; the review's reduced bench
+   * - R50
+     - review of the qualifier: if pd reached the level shifter at 1.2 V,
+       M32 would stay on and the chain would draw 1.23 uA in power-down at
+       ff_hot with bcs passives
+     - medium
+     - no change: pd is a VDD-domain pin of the macro (datasheet, pins), as
+       at the bias cell and the bandgap
+     - supply deck (row powerdown_current), run R
+   * - R51
+     - review of the qualifier: M3 lifts sense in 0.1 to 0.2 us once the
+       stack opens, so a brown-out that returns within that time can leave
+       rst_n high
+     - low
+     - no change: a brown-out shorter than the detection delay may pass
+       without a reset, and the brownout deck rests at least 0.2 us
+     - brownout deck; row detection_delay
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1
