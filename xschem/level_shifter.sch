@@ -115,7 +115,7 @@ T {M9 pulls under low once vcore passes about 0.85 V against the current of R2.
 over then turns M8 off, so the detector snaps and draws no current afterwards.
 R1 charges C1 from over, and rst_n follows 1 to 2 us later. The detector
 re-arms only when vcore collapses.} 0 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R1 w=0.5e-6 l=26e-6 model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R1 w=0.5e-6 l=26e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l55 sig_type=std_logic lab=over}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l56 sig_type=std_logic lab=clear}
 T {1.75M, RC of about 2 us with C1} 30 590 0 0 0.15 0.15 {}
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 20 1130 0 0 {name=l89 sig_type=std_logic lab=pullup}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l90 sig_type=std_logic lab=over}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l91 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l92 sig_type=std_logic lab=vcore}
-C {sg13g2_pr/rhigh.sym} 200 1100 0 0 {name=R2 w=0.5e-6 l=26e-6 model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 200 1100 0 0 {name=R2 w=0.5e-6 l=26e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
 C {devices/lab_pin.sym} 200 1070 0 0 {name=l93 sig_type=std_logic lab=pullup}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l94 sig_type=std_logic lab=under}
 T {as R1, about 0.3 uA near the trip point and none once tripped} 230 1090 0 0 0.15 0.15 {}
