@@ -1,20 +1,34 @@
-* level shifter power-on clear on vcore ramps and vcore dropouts, vdd up
+* level shifter release on vcore ramps and vcore dropouts, vdd up
 
 .param ramp=10u
 .param fall=1
 .param off=16u
 .param back=1u
+.param ready_low=1
+.param ready_high=2
+.param ripple=0
+.param window_start=1
+.param window_step=5n
+.param window_count=0
 
-* vdd side up, release inputs high
+* vdd side up
 vsupply supply 0 {vdd}
 rsupply supply vdd 2
 rvdd_ok vdd vdd_ok 10k
-rready vdd ready 10k
+vready ready_source 0 pwl(0 {vdd} {ready_low} {vdd} {ready_low+10n} 0 {ready_high} 0 {ready_high+10n} {vdd})
+rready ready_source ready 10k
 rpd pd 0 10k
 
-* core rail from 0 V, down to 0 V in 1 us at fall, back up after off
-vcore_source core_source 0 pwl(0 0 {ramp} {vcore} {fall} {vcore} {fall+1u} 0 {fall+1u+off} 0 {fall+1u+off+back} {vcore})
+* core rail from 0 V, down to 0 V in 1 us at fall, back up after off, with
+* 1 MHz ripple from 0.6 of the ramp on
+vcore_source core_ramp 0 pwl(0 0 {ramp} {vcore} {fall} {vcore} {fall+1u} 0 {fall+1u+off} 0 {fall+1u+off+back} {vcore})
+vripple core_source core_ramp sin(0 {ripple} 1meg {0.6*ramp})
 rcore core_source vcore 1
+
+* breakpoints every window_step around the moment read, since coarser steps
+* there shift the release of a 1 us return by tens of mV
+vwindow window 0 pulse(0 1 {window_start} {window_step/2} {window_step/2} 0 {window_step} {window_count})
+rwindow window 0 1k
 
 xdut vdd 0 vcore vdd_ok ready pd rst_n level_shifter
 
@@ -28,72 +42,115 @@ xdut vdd 0 vcore vdd_ok ready pd rst_n level_shifter
 let floor_v = 0.3
 let lowest = 10
 
-* ramps from 0 V
-foreach ramp 10u 1m
-  alterparam ramp=$ramp
+* cases: ramps from 0 V, dropouts from a settled rail with ready high, the
+* same with ready low through a 2 us dropout and rising at 0.3 and 0.7 of the
+* return or 5 us after it, and a 1 ms ramp with 20 mV peak to peak of ripple
+compose ramps   values 10u 1m  10u 10u 10u  10u 10u  10u  10u 10u 10u 10u 10u 1m
+compose falls   values 1   1   30u 30u 30u  30u 30u  30u  30u 30u 30u 30u 30u 1
+compose offs    values 2u  2u  2u  2u  16u  16u 200u 200u 2u  2u  2u  2u  2u  2u
+compose backs   values 1u  1u  1u  10u 1u   10u 1u   10u  1u  1u  10u 10u 10u 1u
+compose readies values 0   0   0   0   0    0   0    0    0.3 0.7 0.3 0.7 1.5 0
+compose ripples values 0   0   0   0   0    0   0    0    0   0   0   0   0   0.01
+let index = 0
+foreach name ramp_10us ramp_1ms dropout_2us_return_1us dropout_2us_return_10us dropout_16us_return_1us dropout_16us_return_10us dropout_200us_return_1us dropout_200us_return_10us dropout_2us_return_1us_ready_at_0.3 dropout_2us_return_1us_ready_at_0.7 dropout_2us_return_10us_ready_at_0.3 dropout_2us_return_10us_ready_at_0.7 dropout_2us_return_10us_ready_after_5us ramp_1ms_ripple
+  let ramp = ramps[index]
+  let fall = falls[index]
+  let off = offs[index]
+  let back = backs[index]
+  let ready_at = readies[index]
+  let ripple = ripples[index]
+  alterparam ramp=$&ramp
+  alterparam fall=$&fall
+  alterparam off=$&off
+  alterparam back=$&back
+  alterparam ripple=$&ripple
+
+  * ready falls 1 us before the fall and rises at ready_at of the return,
+  * or 5 us after it for ready_at above 1
+  let return_start = fall + 1u + off
+  let return_end = return_start + back
+  let ready_low = 1
+  let ready_high = 2
+  if ready_at > 0
+    let ready_low = fall - 1u
+    let ready_high = return_start + ready_at * back
+    if ready_at > 1
+      let ready_high = return_end + 5u
+    end
+  end
+  alterparam ready_low=$&ready_low
+  alterparam ready_high=$&ready_high
+
+  * runs, steps and the window of fine steps around the release
+  if fall < 1
+    let start = return_start
+    let rise_time = back
+    let max_step = 100n
+    let stop = return_end + 10u
+  else
+    let start = 0
+    let rise_time = ramp
+    let max_step = ramp / 1000
+    let stop = 1.05 * ramp + 10u
+  end
+  let window_step = 5n * (rise_time lt 5u) + 10n * (rise_time ge 5u) * (rise_time lt 100u) + 50n * (rise_time ge 100u)
+  let window_start = start + 0.5 * rise_time
+  let window_count = (0.55 * rise_time + 0.2u) / window_step
+  if ripple > 0
+    let window_count = (stop - window_start) / window_step
+  end
+  alterparam window_start=$&window_start
+  alterparam window_step=$&window_step
+  alterparam window_count=$&window_count
   reset
-  let ramp_time = $ramp
-  let stop = 1.05 * ramp_time + 10u
-  let step = ramp_time / 1000
-  tran $&step $&stop 0 $&step
+  tran $&max_step $&stop 0 $&max_step
+
+  if fall < 1
+    let settle_time = fall - 2u
+    meas tran settled find v(rst_n) at=$&settle_time
+    meas tran settled_core find v(vcore) at=$&fall
+    if settled < settled_core / 2
+      echo "Error: rst_n is still low when vcore drops, so the dropout tests nothing"
+    end
+  end
 
   let floor_time = -1
-  meas tran floor_time when v(vcore)=$&floor_v rise=1
+  meas tran floor_time when v(vcore)=$&floor_v rise=1 td=$&start
   if floor_time < 0
-    echo "Error: vcore does not pass $&floor_v V on the $ramp ramp"
+    echo "Error: vcore does not pass $&floor_v V in $name"
   end
   meas tran floor_rst_n find v(rst_n) at=$&floor_time
+  let release_time = floor_time
   if floor_rst_n > floor_v / 2
     let release = floor_v
   else
     let release_time = -1
     meas tran release_time when v(rst_n)=v(vcore)/2 rise=1 td=$&floor_time
     if release_time < 0
-      echo "Error: no release on the $ramp ramp"
+      echo "Error: no release in $name"
     end
     meas tran release find v(vcore) at=$&release_time
   end
-  echo "release_ramp_{$ramp}s_v = $&release"
-  let lowest = lowest * (lowest le release) + release * (lowest gt release)
-end
-
-* dropouts from a settled rail with rst_n released, ready and vdd_ok high
-alterparam ramp=10u
-alterparam fall=30u
-foreach off 2u 16u 200u
-  foreach back 1u 10u
-    alterparam off=$off
-    alterparam back=$back
-    reset
-    let stop = 51u + $off + $back
-    tran 10n $&stop 0 20n
-
-    meas tran settled find v(rst_n) at=30u
-    meas tran settled_core find v(vcore) at=30u
-    if settled < settled_core / 2
-      echo "Error: rst_n is still low when vcore drops, so the dropout tests nothing"
-    end
-
-    let start = 31u + $off
-    let floor_time = -1
-    meas tran floor_time when v(vcore)=$&floor_v rise=1 td=$&start
-    if floor_time < 0
-      echo "Error: vcore does not pass $&floor_v V after the $off dropout"
-    end
-    meas tran floor_rst_n find v(rst_n) at=$&floor_time
-    if floor_rst_n > floor_v / 2
-      let release = floor_v
-    else
-      let release_time = -1
-      meas tran release_time when v(rst_n)=v(vcore)/2 rise=1 td=$&floor_time
-      if release_time < 0
-        echo "Error: no release after the $off dropout"
-      end
-      meas tran release find v(vcore) at=$&release_time
-    end
-    echo "release_dropout_{$off}s_return_{$back}s_v = $&release"
-    let lowest = lowest * (lowest le release) + release * (lowest gt release)
+  if ready_at > 0 and release_time < ready_high
+    echo "Error: rst_n rises while ready is low in $name"
   end
+
+  * every further rise is a second release
+  let above = v(rst_n) gt v(vcore) / 2
+  let points = length(above)
+  let rising = (above[1,points-1] - above[0,points-2]) gt 0.5
+  let later = time[0,points-2] gt release_time + 1n
+  let releases = 1 + mean(rising * later) * (points - 1)
+  if releases > 1
+    echo "Error: rst_n released $&releases times in $name"
+  end
+
+  echo "release_{$name}_v = $&release"
+  if ripple > 0
+    echo "releases_{$name} = $&releases"
+  end
+  let lowest = lowest * (lowest le release) + release * (lowest gt release)
+  let index = index + 1
 end
 
 let release_v = lowest

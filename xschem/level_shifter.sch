@@ -195,15 +195,15 @@ C {devices/lab_pin.sym} 1420 390 0 0 {name=l127 sig_type=std_logic lab=weak_supp
 C {devices/lab_pin.sym} 1380 360 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 360 0 0 {name=l130 sig_type=std_logic lab=vdd}
-T {100 um long for about 0.3 uA while ready is high} 1480 340 0 0 0.15 0.15 {}
+T {100 um long for about 0.3 uA while pd is low} 1480 340 0 0 0.15 0.15 {}
 T {gate stays on vss, since switching this long channel from ready_n lifted core_off
 to 4.4 V on entry to power-down and stopped ngspice} 1480 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=M31 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l139 sig_type=std_logic lab=core_off}
-C {devices/lab_pin.sym} 1380 500 0 0 {name=l140 sig_type=std_logic lab=ready_n}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=l140 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l141 sig_type=std_logic lab=weak_supply}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l142 sig_type=std_logic lab=vdd}
-T {minimum, off in power-down, where ready is low} 1480 480 0 0 0.15 0.15 {}
+T {minimum, off in power-down. On pd, not ready_n, so the clear also empties with ready low} 1480 480 0 0 0.15 0.15 {}
 T {below M28, so that the long device keeps source and body on vdd. Above it,
 ngspice stopped at ss_cold with every node NaN.} 1480 500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 700 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
