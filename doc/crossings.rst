@@ -363,7 +363,9 @@ corners.
 - vcore_release reads 1.017 V with the slow process hot and bcs passives,
   and 0.748 V with the fast process hot and wcs passives, against 0.75 to
   1.0 V. The level shifter's detector sets its threshold with an rhigh
-  resistor against MOS devices.
+  resistor against MOS devices. The vcore_ramp deck with its ready cases
+  reads 1.017 V and 0.749 V there on the circuit of commit aca4a2a
+  (doc/failures/core-rail-return-ready.rst).
 - The slowramp bench stopped at ff_cold_3v0 (10.42 ms, in its 0.5 mV/us
   trip section, as the comparator's output crossed mid-rail) and at
   ff_hot_passives_wcs (15.18 ms, on the 10 ms ramp down at VDD = 2.42 V, as

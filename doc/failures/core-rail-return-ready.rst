@@ -1,0 +1,91 @@
+Power-on clear kept when ready is low through a core rail dropout
+================================================================
+
+The vcore_ramp deck now also drops vcore with ready low, from 1 us before the
+fall, and raises ready at 0.3 or 0.7 of a 1 us or 10 us return, or 5 us
+after a 10 us return. On the circuit of commit c1981d8
+(`signoff sim signoff/taut_rail.toml vcore_ramp --corner CORNER --samples 0`
+with the new deck) rst_n rose at 0.724 V of vcore at ff_cold with ready
+rising at 0.3 of a 10 us return, and at tt it rose twice in both 10 us cases,
+once while ready was still low.
+
+Cause
+-----
+
+M31, the switch that feeds M28's current to core_off, had its gate on
+ready_n, so that the discharge drew nothing in power-down. With ready low
+through the dropout M31 was off, core_off stayed low and M30 never emptied
+C1 or over. The detector was not re-armed, and on the return the power-on
+clear read its own residual charge as powered, as it did before R36 was
+repaired. Only the stack held rst_n, and it let go as soon as ready rose.
+
+Fix
+---
+
+M31's gate is on pd. The discharge then works whenever the macro is out of
+power-down, whatever ready does, and it is still off in power-down. M28
+draws its 0.17 to 0.48 uA in the same states as before, because ready is
+high in operation. The same command on commit aca4a2a reads every case with
+one release, none while ready is low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - release_v
+     - 1 ms ramp
+     - 10 us returns, ready at 0.3 and 0.7
+     - 1 ms ramp with 20 mV of 1 MHz ripple
+   * - tt
+     - 0.841 V
+     - 0.848 V
+     - 1.063 V
+     - 0.841 V, one release
+   * - ss_cold
+     - 0.865 V
+     - 0.877 V
+     - 1.080 V
+     - 0.865 V, one release
+   * - ss_hot
+     - 0.854 V
+     - 0.862 V
+     - 1.080 V
+     - 0.854 V, one release
+   * - ff_cold
+     - 0.822 V
+     - 0.822 V
+     - 0.997 V
+     - 0.825 V, one release
+   * - ff_hot
+     - 0.903 V
+     - 0.903 V
+     - 1.060 V
+     - 0.907 V, one release
+
+The deck places breakpoints 5 to 50 ns apart around each release, because a
+1 us return read with 200 ns steps can be off by more than 100 mV, and it
+takes 12 to 14 s per corner.
+
+Over 10 mismatch samples (`signoff sim signoff/taut_rail.toml vcore_ramp
+--corner CORNER --samples 10`) release_v has a mean of 0.841 V and a sigma
+of 9.0 mV at tt, 0.821 V and 7.6 mV at ff_cold, and 0.897 V and 16.2 mV at
+ff_hot, so mean and 3 sigma lie within 0.798 to 0.945 V. Two of the samples
+at ff_cold stopped ngspice at the detector's decision, one in the ripple
+case at 619 us and one on two of its 10 us returns, with every other case
+of those samples read.
+
+Still open
+----------
+
+The detector's threshold is still set by R2 (rhigh) against M9 (hv NMOS), so
+the crossings of passives against transistors read 1.017 V
+(ss_hot_passives_bcs) and 0.749 V (ff_hot_passives_wcs) with this deck
+(`signoff sim benches/crossings.toml vcore_ramp --corner CROSSING --samples
+0`). A detector that compares vcore with 0.7 of vref in the VDD domain, with
+its hysteresis switched inside the comparator, was built and reviewed (rows
+R52 to R55 of the design review). It read 0.832 to 0.856 V on ramps at every
+corner and crossing, and 0.795 to 0.969 V at mean and 3 sigma over 10
+mismatch samples with the bandgap's own vref, but ngspice stopped in its
+vcore_ramp deck at ff_cold and at ff_hot_passives_wcs as vcore passed its
+threshold on a 1 us return, and in 6 of 70 mismatch samples at decisions.
+No circuit cause was found, so it is not in the macro.
