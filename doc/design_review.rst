@@ -479,8 +479,18 @@ named in the README; single benches name their command.
        through a vcore dropout and rising during the return rst_n is
        released from about 0.49 V of vcore
      - medium
-     - RESULT_R46
-     - RUN_R46
+     - partly fixed: M31 takes its gate from pd instead of ready_n, so the
+       clear is emptied through any dropout out of power-down and a return
+       with ready rising is released as a ramp from 0 V
+       (doc/failures/core-rail-return-ready.rst); the passives crossings
+       stay open in signoff/pending (crossing-vcore-release-passives),
+       because the detector that fixes them (R52 to R55) stopped ngspice
+     - vcore_ramp deck (row vcore_release) with ready low through the
+       dropout and rising at 0.3 and 0.7 of the return or 5 us after it,
+       and with 20 mV of 1 MHz ripple: 0.724 V at ff_cold and an early
+       release at tt before the fix, 0.822 to 0.903 V with one release in
+       every case after; 10 mismatch samples at tt, ff_cold and ff_hot,
+       0.798 to 0.945 V at mean and 3 sigma; run R
    * - R47
      - wake-up has 1.49 us of margin at ss_cold with the clock in one
        phase; with rst_n at 13.96 to 14.75 us over 10 samples at 3.6 V and
@@ -532,6 +542,46 @@ named in the README; single benches name their command.
      - no change: a brown-out shorter than the detection delay may pass
        without a reset, and the brownout deck rests at least 0.2 us
      - brownout deck; row detection_delay
+   * - R52
+     - review of the vref detector: with its rising threshold at 0.873 V, a
+       1 us return at ss_hot with bcs passives releases at 0.983 V nominal
+       and 1.006 V at 3 sigma (40 samples, ideal vref), 1.019 V with the
+       bandgap's own vref there
+     - high
+     - in the built detector ref is 0.7 of vref (0.84 V rising, 0.79 to
+       0.80 V falling); 1 us returns read 0.931 to 0.969 V at mean and
+       3 sigma at every corner and both passives crossings
+     - a mismatch run of that detector outside CI, recorded in
+       doc/failures/core-rail-return-ready.rst; the detector is not in the
+       macro
+   * - R53
+     - review of the vref detector: with 100 to 200 ns steps a 1 us return
+       reads up to 146 mV away from its value at 1 to 5 ns steps
+     - medium
+     - the vcore_ramp deck places breakpoints 5 ns apart around each 1 us
+       return, 10 ns around 10 us ramps and returns, and 50 ns on the 1 ms
+       ramps
+     - vcore_ramp deck, run R
+   * - R54
+     - review of the vref detector: its hysteresis switched a unit of a
+       19.3 MOhm divider, whose own capacitance delays it by about 1.3 us,
+       so 10 mV of 1 MHz ripple on a 1 ms vcore ramp released rst_n twice
+       at tt and ss_hot
+     - medium
+     - in the built detector the hysteresis is a mirror leg switched by
+       core_ok inside the comparator, and 20 mV of ripple gave one release
+       at every corner; the ripple case is in the vcore_ramp deck, where the
+       landed power-on clear also releases once
+     - vcore_ramp deck, case ramp_1ms_ripple, run R
+   * - R55
+     - review of the vref detector: with the bandgap and bias in its deck,
+       the plan's bench would take about 90 s per corner and push the
+       benches past 100 CPU minutes
+     - low
+     - the CI deck drives the level shifter's inputs from sources and takes
+       12 to 16 s per corner; the bandgap's spread goes into a recorded
+       mismatch run
+     - vcore_ramp deck, run R
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1
