@@ -151,8 +151,19 @@ that the stress run at ff_cold_3v0 recorded up to its stop, ran through too.
 
 The stop would go with steps that resolve these events, with MOS limiting in
 the model, or with a simulator that restarts a failed step from the last
-accepted point. The steps of the stress and slowramp decks are kept, and both
-cases stay in signoff/pending.
+accepted point.
+
+The same stop at the headroom check then reached a corner of CI. In run R, on
+commit c438be9, the slowramp bench stopped at ff_cold at 15.168 ms with VDD at
+2.42 V on its ramp down. The slowramp deck now places breakpoints 200 ns
+apart where a block snaps: near the falling and the rising trip point in its
+0.5 mV/us sections, and from 2.7 V to 2.1 V on its ramp down, where the
+headroom check drops ready. Elsewhere its steps stay at 1 us. With these
+windows `signoff sim signoff/taut_rail.toml slowramp --samples 0` passes at
+the five corners (95 to 117 s each on a shared machine), and the two
+crossings that stopped, ff_cold_3v0 and ff_hot_passives_wcs, pass too
+(`signoff sim benches/crossings.toml slowramp --corner CROSSING --samples
+0`). The stress deck's stops at its crossings stay in signoff/pending.
 
 Runs
 ----
