@@ -370,7 +370,8 @@ corners.
   trip section, as the comparator's output crossed mid-rail) and at
   ff_hot_passives_wcs (15.18 ms, on the 10 ms ramp down at VDD = 2.42 V, as
   the bandgap's headroom check dropped ready). In the first runs it stopped
-  at ff_cold_passives_wcs at 14.0 ms.
+  at ff_cold_passives_wcs at 14.0 ms. With 200 ns steps at those snaps
+  (doc/failures/crossing-stops.rst) both runs pass, and this item is closed.
 - The stress bench stopped at ff_cold_3v0 (9.66 us into its 10 us ramp, as
   the headroom check cleared) and at ff_cold_passives_wcs (100.8 us into its
   first run, 9.8 us after the return from the brown-out, as ready rose).

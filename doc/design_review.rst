@@ -25,7 +25,7 @@ the landing at commit f95bcc7 (CI on a clean clone and whole-macro decks at
 tt, ss_cold and ff_hot) added R45 to R48. The VDD qualifier that repairs R45
 went with the specification to a reviewer who had no part in it, who added
 R49 to R51 from reduced decks of its own, and the new vcore detector of R46
-went the same way and added R52 to R55. Runs O, P and R are sign-off runs
+went the same way and added R52 to R55. Runs O, P, R and S are sign-off runs
 named in the README; single benches name their command.
 
 .. list-table::
@@ -449,8 +449,9 @@ named in the README; single benches name their command.
        the comparator's output at the falling trip point), and ngspice
        restarts PSP103 from the failed iterate until every node is NaN
      - medium
-     - not fixed, no circuit fault found (R48); listed in signoff/pending
-       (crossing-slowramp-stop, crossing-stress-stops)
+     - slowramp fixed by 200 ns steps at the snaps, stress not fixed, no
+       circuit fault found (R48); listed in signoff/pending
+       (crossing-stress-stops)
      - ``make crossings`` on commit 69c83d7, doc/crossings.rst,
        doc/failures/crossing-stops.rst
    * - R44
@@ -472,7 +473,7 @@ named in the README; single benches name their command.
      - brownout deck (row reset_held_brownout), `signoff sim
        signoff/taut_rail.toml brownout --corner CORNER --samples 0`: highest
        rst_n 1.081 to 1.322 V at the five corners before the fix, at most
-       21 uV after; run R
+       21 uV after; run S
    * - R46
      - the power-on clear's release point reads 1.017 V at ss_hot with bcs
        passives and 0.748 V at ff_hot with wcs passives, and with ready low
@@ -490,7 +491,7 @@ named in the README; single benches name their command.
        and with 20 mV of 1 MHz ripple: 0.724 V at ff_cold and an early
        release at tt before the fix, 0.822 to 0.903 V with one release in
        every case after; 10 mismatch samples at tt, ff_cold and ff_hot,
-       0.798 to 0.945 V at mean and 3 sigma; run R
+       0.798 to 0.945 V at mean and 3 sigma; run S
    * - R47
      - wake-up has 1.49 us of margin at ss_cold with the clock in one
        phase; with rst_n at 13.96 to 14.75 us over 10 samples at 3.6 V and
@@ -503,17 +504,21 @@ named in the README; single benches name their command.
        count comes one period less 2 ns later
      - row wakeup_worst_phase (ss_cold, 3.6 V, 10 samples, at most
        23 us): 21.41 to 22.32 us; flag_after_settle at least 3.20 us at the
-       five corners (`signoff sim signoff/taut_rail.toml wake`); run R
+       five corners (`signoff sim signoff/taut_rail.toml wake`); run S
    * - R48
      - the stress and slowramp benches stop at ff_cold_3v0, ff_cold with
        wcs passives and ff_hot with wcs passives, with every node at NaN
      - medium
-     - not fixed, no circuit fault found: at each stop Newton fails on one
-       step through a normal switching event and ngspice restarts the PSP
-       devices from the failed iterate; no deck of one to three devices
-       stops (doc/failures/crossing-stops.rst)
-     - the four runs of doc/failures/crossing-stops.rst; signoff/pending
-       (crossing-slowramp-stop, crossing-stress-stops)
+     - no circuit fault found: at each stop Newton fails on one step
+       through a normal switching event and ngspice restarts the PSP devices
+       from the failed iterate; no deck of one to three devices stops
+       (doc/failures/crossing-stops.rst). The slowramp deck now takes 200 ns
+       steps where the comparator and the headroom check snap, after the
+       same stop reached ff_cold in run R; the stress deck's two stops stay
+       in signoff/pending (crossing-stress-stops)
+     - the four runs of doc/failures/crossing-stops.rst; slowramp at the
+       five corners and at ff_cold_3v0 and ff_hot_passives_wcs, all
+       finished; run S
    * - R49
      - review of the qualifier: with R3 at 3.4 MOhm its own substrate
        capacitance (about 50 fF at each end) holds vdd_valid for 0.17 to
@@ -533,7 +538,7 @@ named in the README; single benches name their command.
      - medium
      - no change: pd is a VDD-domain pin of the macro (datasheet, pins), as
        at the bias cell and the bandgap
-     - supply deck (row powerdown_current), run R
+     - supply deck (row powerdown_current), run S
    * - R51
      - review of the qualifier: M3 lifts sense in 0.1 to 0.2 us once the
        stack opens, so a brown-out that returns within that time can leave
@@ -561,7 +566,7 @@ named in the README; single benches name their command.
      - the vcore_ramp deck places breakpoints 5 ns apart around each 1 us
        return, 10 ns around 10 us ramps and returns, and 50 ns on the 1 ms
        ramps
-     - vcore_ramp deck, run R
+     - vcore_ramp deck, run S
    * - R54
      - review of the vref detector: its hysteresis switched a unit of a
        19.3 MOhm divider, whose own capacitance delays it by about 1.3 us,
@@ -572,7 +577,7 @@ named in the README; single benches name their command.
        core_ok inside the comparator, and 20 mV of ripple gave one release
        at every corner; the ripple case is in the vcore_ramp deck, where the
        landed power-on clear also releases once
-     - vcore_ramp deck, case ramp_1ms_ripple, run R
+     - vcore_ramp deck, case ramp_1ms_ripple, run S
    * - R55
      - review of the vref detector: with the bandgap and bias in its deck,
        the plan's bench would take about 90 s per corner and push the
@@ -581,7 +586,7 @@ named in the README; single benches name their command.
      - the CI deck drives the level shifter's inputs from sources and takes
        12 to 16 s per corner; the bandgap's spread goes into a recorded
        mismatch run
-     - vcore_ramp deck, run R
+     - vcore_ramp deck, run S
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1
