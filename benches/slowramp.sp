@@ -20,21 +20,6 @@ vsupply supply 0 pwl(0 0 10m {vdd} 10.006m 3.05 10.016m 3.05 10.716m 2.70 10.726
 + 11.426m 3.05 11.432m {vdd} 11.9m {vdd} 21.9m 0 22m 0)
 vpd pd 0 0
 vvcore vcore 0 {vcore}
-
-* breakpoints every 200 ns where a block snaps: the comparator near each
-* trip point (VDD 2.92 to 2.78 V falling, 2.85 to 3.0 V rising, at 0.5 mV/us)
-* and the bandgap's headroom check on the ramp down (2.7 to 2.1 V). A snap
-* taken in one 1 us step stopped ngspice at ff_cold.
-.param window_step=200n
-.param falling_start={10.016m + (3.05 - 2.92) / 0.5k} falling_end={10.016m + (3.05 - 2.78) / 0.5k}
-.param rising_start={10.726m + (2.85 - 2.70) / 0.5k} rising_end={10.726m + (3.0 - 2.70) / 0.5k}
-.param headroom_start={11.9m + (1 - 2.7/vdd) * 10m} headroom_end={11.9m + (1 - 2.1/vdd) * 10m}
-vfalling_window falling_window 0 pulse(0 1 {falling_start} {window_step/2} {window_step/2} 0 {window_step} {(falling_end - falling_start) / window_step})
-vrising_window rising_window 0 pulse(0 1 {rising_start} {window_step/2} {window_step/2} 0 {window_step} {(rising_end - rising_start) / window_step})
-vheadroom_window headroom_window 0 pulse(0 1 {headroom_start} {window_step/2} {window_step/2} 0 {window_step} {(headroom_end - headroom_start) / window_step})
-rfalling_window falling_window 0 1k
-rrising_window rising_window 0 1k
-rheadroom_window headroom_window 0 1k
 vclk clk 0 0
 
 .control

@@ -7,9 +7,6 @@
 .param ready_low=1
 .param ready_high=2
 .param ripple=0
-.param window_start=1
-.param window_step=5n
-.param window_count=0
 
 * vdd side up
 vsupply supply 0 {vdd}
@@ -25,10 +22,6 @@ vcore_source core_ramp 0 pwl(0 0 {ramp} {vcore} {fall} {vcore} {fall+1u} 0 {fall
 vripple core_source core_ramp sin(0 {ripple} 1meg {0.6*ramp})
 rcore core_source vcore 1
 
-* breakpoints every window_step around the moment read, since coarser steps
-* there shift the release of a 1 us return by tens of mV
-vwindow window 0 pulse(0 1 {window_start} {window_step/2} {window_step/2} 0 {window_step} {window_count})
-rwindow window 0 1k
 
 xdut vdd 0 vcore vdd_ok ready pd rst_n level_shifter
 
@@ -81,27 +74,20 @@ foreach name ramp_10us ramp_1ms dropout_2us_return_1us dropout_2us_return_10us d
   alterparam ready_low=$&ready_low
   alterparam ready_high=$&ready_high
 
-  * runs, steps and the window of fine steps around the release
+  * runs and steps: 100 ns through a dropout and its return, a thousandth of
+  * a ramp, and 50 ns on the rippled ramp to follow its 1 MHz
   if fall < 1
     let start = return_start
-    let rise_time = back
     let max_step = 100n
     let stop = return_end + 10u
   else
     let start = 0
-    let rise_time = ramp
     let max_step = ramp / 1000
     let stop = 1.05 * ramp + 10u
   end
-  let window_step = 5n * (rise_time lt 5u) + 10n * (rise_time ge 5u) * (rise_time lt 100u) + 50n * (rise_time ge 100u)
-  let window_start = start + 0.5 * rise_time
-  let window_count = (0.55 * rise_time + 0.2u) / window_step
   if ripple > 0
-    let window_count = (stop - window_start) / window_step
+    let max_step = 50n
   end
-  alterparam window_start=$&window_start
-  alterparam window_step=$&window_step
-  alterparam window_count=$&window_count
   reset
   tran $&max_step $&stop 0 $&max_step
 

@@ -346,9 +346,9 @@ signoff/taut_rail.toml wake --corner ss_cold --at vdd=3.6 --samples 10``, on
 the circuit of commit a0c2c16), rst_n rose 13.96 to 14.75 us after pd
 release. The sequencer needs ten clock edges from there, so with the clock
 in the worst phase valid rises at most 24.75 us after the release, 0.25 us
-inside the limit. The sequencer now counts six cycles and the ready delay is
-shorter, and the row wakeup_worst_phase holds the same case, with the clock
-in its worst phase, to 23 us (doc/design_review.rst, R47).
+inside the limit. The sequencer now counts five cycles, and the row
+wakeup_worst_phase holds the same case, with the clock in its worst phase,
+to 23 us (doc/design_review.rst, R47).
 
 Open at the crossings
 ---------------------
@@ -370,8 +370,7 @@ corners.
   trip section, as the comparator's output crossed mid-rail) and at
   ff_hot_passives_wcs (15.18 ms, on the 10 ms ramp down at VDD = 2.42 V, as
   the bandgap's headroom check dropped ready). In the first runs it stopped
-  at ff_cold_passives_wcs at 14.0 ms. With 200 ns steps at those snaps
-  (doc/failures/crossing-stops.rst) both runs pass, and this item is closed.
+  at ff_cold_passives_wcs at 14.0 ms (doc/failures/crossing-stops.rst).
 - The stress bench stopped at ff_cold_3v0 (9.66 us into its 10 us ramp, as
   the headroom check cleared) and at ff_cold_passives_wcs (100.8 us into its
   first run, 9.8 us after the return from the brown-out, as ready rose).

@@ -5,7 +5,7 @@ taut-rail monitors the 3.3 V rail of an automotive LIN transceiver in IHP
 SG13G2 and holds the 1.2 V core in reset while the rail is too low, while its
 own reference is not ready, and during power-down. Its falling trip point is
 2.85 V after a one-temperature trim, and a valid flag follows the release of
-reset by eight clock cycles.
+reset by seven clock cycles.
 
 Pins
 ----
@@ -67,7 +67,7 @@ the supply is absent or starved. The level shifter takes ready through two hv
 inverters whose threshold lies at 0.59 to 0.68 of VDD over the corners, so
 rst_n is released only once ready is well above half of VDD. A power-on clear
 on vcore holds rst_n low while the core rail rises. After rst_n rises, the
-sequencer synchronises the release over two clock edges and counts six more
+sequencer synchronises the release over two clock edges and counts five more
 before valid rises.
 
 A fast brown-out can leave vdd_ok and ready reading high at a VDD too low for

@@ -1,5 +1,5 @@
 module wakeup_sequencer #(
-    parameter int N = 6
+    parameter int N = 5
 ) (
     input  logic clk,
     input  logic rst_n,

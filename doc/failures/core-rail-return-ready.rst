@@ -81,11 +81,20 @@ The detector's threshold is still set by R2 (rhigh) against M9 (hv NMOS), so
 the crossings of passives against transistors read 1.017 V
 (ss_hot_passives_bcs) and 0.749 V (ff_hot_passives_wcs) with this deck
 (`signoff sim benches/crossings.toml vcore_ramp --corner CROSSING --samples
-0`). A detector that compares vcore with 0.7 of vref in the VDD domain, with
-its hysteresis switched inside the comparator, was built and reviewed (rows
-R52 to R55 of the design review). It read 0.832 to 0.856 V on ramps at every
-corner and crossing, and 0.795 to 0.969 V at mean and 3 sigma over 10
-mismatch samples with the bandgap's own vref, but ngspice stopped in its
-vcore_ramp deck at ff_cold and at ff_hot_passives_wcs as vcore passed its
-threshold on a 1 us return, and in 6 of 70 mismatch samples at decisions.
-No circuit cause was found, so it is not in the macro.
+0`).
+
+A detector that compares vcore with 0.7 of vref in the VDD domain, with its
+hysteresis switched as a mirror leg inside the comparator, was built and
+reviewed (rows R52 to R55 of the design review), and is not in the macro. It
+read 0.832 to 0.856 V on ramps at every corner and at both crossings. Its
+vcore_ramp deck first stopped at ff_cold as vcore passed the threshold on a
+1 us return. The cause was a floating node between the two series PMOS of
+the NOR that gates ready, which Newton's iterates threw to hundreds of
+volts. An NMOS that ties it to vss while the upper PMOS is off removed that
+stop. The deck's breakpoint windows were then found to have set no
+breakpoints after their first period, because ngspice drops them for a
+pulse of zero width. With working windows, about 1 ns apart through each
+1 us return, every corner, both crossings and 10 mismatch samples at tt and
+at ff_cold finished, and release_v read 0.824 to 0.844 V. The deck then took
+about 3 min of CPU per corner, the detector's decision chain still needs
+those steps to converge, and its mismatch run was not repeated with them.

@@ -154,31 +154,14 @@ the model, or with a simulator that restarts a failed step from the last
 accepted point.
 
 The same stop at the headroom check then reached a corner of CI. In run R, on
-commit c438be9, the slowramp bench stopped at ff_cold at 15.168 ms with VDD at
-2.42 V on its ramp down. The slowramp deck now places breakpoints 200 ns
-apart where a block snaps: near the falling and the rising trip point in its
-0.5 mV/us sections, and from 2.7 V to 2.1 V on its ramp down, where the
-headroom check drops ready. Elsewhere its steps stay at 1 us. With these
-windows `signoff sim signoff/taut_rail.toml slowramp --samples 0` passes at
-the five corners (95 to 117 s each on a shared machine), and the two
-crossings that stopped, ff_cold_3v0 and ff_hot_passives_wcs, pass too
-(`signoff sim benches/crossings.toml slowramp --corner CROSSING --samples
-0`). The stress deck's stops at its crossings stay in signoff/pending.
-
-Runs
-----
-
-On the circuit of commit f95bcc7::
-
-    signoff sim benches/crossings.toml stress --corner ff_cold_3v0 --samples 0 --out build/r48/stress_ff_cold_3v0
-    signoff sim benches/crossings.toml stress --corner ff_cold_passives_wcs --samples 0 --out build/r48/stress_ff_cold_passives_wcs
-    signoff sim benches/crossings.toml slowramp --corner ff_cold_3v0 --samples 0 --out build/r48/slowramp_ff_cold_3v0
-    signoff sim benches/crossings.toml slowramp --corner ff_hot_passives_wcs --samples 0 --out build/r48/slowramp_ff_hot_passives_wcs
-
-stopped at 9.66378 us, 100.834 us, 10.4169 ms and 15.1842 ms. The counts of
-failed steps come from copies of the run.sp that the same command writes with
-``signoff/taut_rail.toml`` and ``--corner ff_cold`` or ``--corner tt``, with a
-probe on vdd, vref, hd, hok, hq, dly, ready and vdd_ok from time 0. The iterates
-and device states come from copies of each run's run.sp and cells.spice with
-probe instances and saved operating-point values added, run with
-``ngspice -b`` in the run's folder.
+commit c438be9, with the ready delay capacitor Cd at 23.3 um for finding
+R47, the slowramp bench stopped at ff_cold at 15.168 ms with VDD at 2.42 V on
+its ramp down. Three changes of the bench's steps did not cure it. Breakpoint
+windows of 200 ns written as pulses of zero width set no breakpoints after
+their first period (ngspice drops them), so their passing runs proved
+nothing. With working windows the bench took four times as long. Uniform
+steps of 0.7 us and 0.5 us stopped at ff_cold at 10.417 ms (the comparator's
+snap) and at 13.98 ms. Cd went back to 24 um, at which the bench passes at
+ff_cold with its 1 us steps, as in runs P and R at the other corners, and
+finding R47 is met by the sequencer's count instead. The stress and slowramp
+stops at the crossings stay in signoff/pending.
