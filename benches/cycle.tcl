@@ -131,8 +131,12 @@ set core_up [extract::crossing $time $core [expr {0.9 * $vcore}] rise last]
 if {[extract::value_at $time $rst_n [expr {$core_up + 0.2e-6}]] > $vcore / 2} {
     violation "no reset after the core rail rose" $core_up
 }
+set file [open [file join $bench::root rtl wakeup_sequencer.sv]]
+set found [regexp {parameter\s+int\s+N\s*=\s*(\d+)} [read $file] -> counted]
+close $file
+if {!$found} { error "no default count N in rtl/wakeup_sequencer.sv" }
 set flagged [extract::crossing $time $valid [expr {$vcore / 2}] rise last]
-if {$flagged < $core_up + 8e-6} { violation "valid early after the core rail rose" $flagged }
+if {$flagged < $core_up + $counted * 1e-6} { violation "valid early after the core rail rose" $flagged }
 
 set total 0
 dict for {kind count} $violations { incr total $count }

@@ -25,7 +25,7 @@ the landing at commit f95bcc7 (CI on a clean clone and whole-macro decks at
 tt, ss_cold and ff_hot) added R45 to R48. The VDD qualifier that repairs R45
 went with the specification to a reviewer who had no part in it, who added
 R49 to R51 from reduced decks of its own, and the new vcore detector of R46
-went the same way and added R52 to R55. Runs O, P, R and S are sign-off runs
+went the same way and added R52 to R55. Runs O, P, R, S and T are sign-off runs
 named in the README; single benches name their command.
 
 .. list-table::
@@ -449,9 +449,8 @@ named in the README; single benches name their command.
        the comparator's output at the falling trip point), and ngspice
        restarts PSP103 from the failed iterate until every node is NaN
      - medium
-     - slowramp fixed by 200 ns steps at the snaps, stress not fixed, no
-       circuit fault found (R48); listed in signoff/pending
-       (crossing-stress-stops)
+     - not fixed, no circuit fault found (R48); listed in signoff/pending
+       (crossing-slowramp-stop, crossing-stress-stops)
      - ``make crossings`` on commit 69c83d7, doc/crossings.rst,
        doc/failures/crossing-stops.rst
    * - R44
@@ -473,7 +472,7 @@ named in the README; single benches name their command.
      - brownout deck (row reset_held_brownout), `signoff sim
        signoff/taut_rail.toml brownout --corner CORNER --samples 0`: highest
        rst_n 1.081 to 1.322 V at the five corners before the fix, at most
-       21 uV after; run S
+       21 uV after; run T
    * - R46
      - the power-on clear's release point reads 1.017 V at ss_hot with bcs
        passives and 0.748 V at ff_hot with wcs passives, and with ready low
@@ -490,21 +489,20 @@ named in the README; single benches name their command.
        dropout and rising at 0.3 and 0.7 of the return or 5 us after it,
        and with 20 mV of 1 MHz ripple: 0.724 V at ff_cold and an early
        release at tt before the fix, 0.822 to 0.903 V with one release in
-       every case after; 10 mismatch samples at tt, ff_cold and ff_hot,
-       0.798 to 0.945 V at mean and 3 sigma; run S
+       every case after; MISMATCH_R46; run T
    * - R47
      - wake-up has 1.49 us of margin at ss_cold with the clock in one
        phase; with rst_n at 13.96 to 14.75 us over 10 samples at 3.6 V and
        the clock in its worst phase valid can come at 24.75 us
      - medium
-     - the sequencer counts six cycles instead of eight, and the bandgap's
-       ready delay capacitor Cd is 23.3 um instead of 24 um, which moves
-       rst_n about 0.6 us earlier at ss_cold; the wake deck's worst_phase
-       mode holds the clock until rst_n rises, so the first edge that can
-       count comes one period less 2 ns later
+     - the sequencer counts five cycles instead of eight; the wake deck's
+       worst_phase mode holds the clock until rst_n rises, so the first edge
+       that can count comes one period less 2 ns later. A shorter ready
+       delay (Cd 23.3 um with six cycles) centred the window as well, but
+       the slowramp bench then stopped at ff_cold (run R, R48)
      - row wakeup_worst_phase (ss_cold, 3.6 V, 10 samples, at most
-       23 us): 21.41 to 22.32 us; flag_after_settle at least 3.20 us at the
-       five corners (`signoff sim signoff/taut_rail.toml wake`); run S
+       23 us): 21.03 to 21.99 us; flag_after_settle at least 2.65 us at the
+       five corners (`signoff sim signoff/taut_rail.toml wake`); run T
    * - R48
      - the stress and slowramp benches stop at ff_cold_3v0, ff_cold with
        wcs passives and ff_hot with wcs passives, with every node at NaN
@@ -512,13 +510,13 @@ named in the README; single benches name their command.
      - no circuit fault found: at each stop Newton fails on one step
        through a normal switching event and ngspice restarts the PSP devices
        from the failed iterate; no deck of one to three devices stops
-       (doc/failures/crossing-stops.rst). The slowramp deck now takes 200 ns
-       steps where the comparator and the headroom check snap, after the
-       same stop reached ff_cold in run R; the stress deck's two stops stay
-       in signoff/pending (crossing-stress-stops)
-     - the four runs of doc/failures/crossing-stops.rst; slowramp at the
-       five corners and at ff_cold_3v0 and ff_hot_passives_wcs, all
-       finished; run S
+       (doc/failures/crossing-stops.rst). When the same stop reached ff_cold
+       in run R, with Cd at 23.3 um, neither breakpoint windows nor finer
+       uniform steps cured it, and Cd went back to 24 um; both benches'
+       crossing stops stay in signoff/pending (crossing-slowramp-stop,
+       crossing-stress-stops)
+     - the four runs of doc/failures/crossing-stops.rst; run R; slowramp and
+       stress at the five corners in run T
    * - R49
      - review of the qualifier: with R3 at 3.4 MOhm its own substrate
        capacitance (about 50 fF at each end) holds vdd_valid for 0.17 to
@@ -538,7 +536,7 @@ named in the README; single benches name their command.
      - medium
      - no change: pd is a VDD-domain pin of the macro (datasheet, pins), as
        at the bias cell and the bandgap
-     - supply deck (row powerdown_current), run S
+     - supply deck (row powerdown_current), run T
    * - R51
      - review of the qualifier: M3 lifts sense in 0.1 to 0.2 us once the
        stack opens, so a brown-out that returns within that time can leave
@@ -554,8 +552,10 @@ named in the README; single benches name their command.
        bandgap's own vref there
      - high
      - in the built detector ref is 0.7 of vref (0.84 V rising, 0.79 to
-       0.80 V falling); 1 us returns read 0.931 to 0.969 V at mean and
-       3 sigma at every corner and both passives crossings
+       0.80 V falling); with working breakpoint windows 1 us returns read
+       0.894 to 0.916 V at the five corners and 0.883 to 0.912 V over 10
+       samples at tt and at ff_cold; the samples at the passives crossings
+       were not repeated with those windows
      - a mismatch run of that detector outside CI, recorded in
        doc/failures/core-rail-return-ready.rst; the detector is not in the
        macro
@@ -563,10 +563,12 @@ named in the README; single benches name their command.
      - review of the vref detector: with 100 to 200 ns steps a 1 us return
        reads up to 146 mV away from its value at 1 to 5 ns steps
      - medium
-     - the vcore_ramp deck places breakpoints 5 ns apart around each 1 us
-       return, 10 ns around 10 us ramps and returns, and 50 ns on the 1 ms
-       ramps
-     - vcore_ramp deck, run S
+     - the vref detector's deck needed breakpoints about 1 ns apart through
+       each 1 us return, and about 3 min of CPU per corner; the landed power-on
+       clear releases 1 to 2 us after its threshold, so its deck reads 1 us
+       returns at the full rail with 100 ns steps and 10 us returns to about
+       12 mV
+     - vcore_ramp deck, run T
    * - R54
      - review of the vref detector: its hysteresis switched a unit of a
        19.3 MOhm divider, whose own capacitance delays it by about 1.3 us,
@@ -577,16 +579,15 @@ named in the README; single benches name their command.
        core_ok inside the comparator, and 20 mV of ripple gave one release
        at every corner; the ripple case is in the vcore_ramp deck, where the
        landed power-on clear also releases once
-     - vcore_ramp deck, case ramp_1ms_ripple, run S
+     - vcore_ramp deck, case ramp_1ms_ripple, run T
    * - R55
      - review of the vref detector: with the bandgap and bias in its deck,
        the plan's bench would take about 90 s per corner and push the
        benches past 100 CPU minutes
      - low
      - the CI deck drives the level shifter's inputs from sources and takes
-       12 to 16 s per corner; the bandgap's spread goes into a recorded
-       mismatch run
-     - vcore_ramp deck, run S
+       15 to 16 s per corner
+     - vcore_ramp deck, run T
 
 The review of the first landing also named lesser points, which the second
 bandgap settles: its ratioed current devices are 0.5 um wide or more (Mb1

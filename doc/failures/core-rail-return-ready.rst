@@ -25,7 +25,7 @@ Fix
 M31's gate is on pd. The discharge then works whenever the macro is out of
 power-down, whatever ready does, and it is still off in power-down. M28
 draws its 0.17 to 0.48 uA in the same states as before, because ready is
-high in operation. The same command on commit aca4a2a reads every case with
+high in operation. The same command on commit 829b5d6 reads every case with
 one release, none while ready is low:
 
 .. list-table::
@@ -38,19 +38,19 @@ one release, none while ready is low:
      - 1 ms ramp with 20 mV of 1 MHz ripple
    * - tt
      - 0.841 V
-     - 0.848 V
+     - 0.847 V
      - 1.063 V
      - 0.841 V, one release
    * - ss_cold
      - 0.865 V
-     - 0.877 V
+     - 0.878 V
      - 1.080 V
      - 0.865 V, one release
    * - ss_hot
-     - 0.854 V
-     - 0.862 V
+     - 0.851 V
+     - 0.861 V
      - 1.080 V
-     - 0.854 V, one release
+     - 0.851 V, one release
    * - ff_cold
      - 0.822 V
      - 0.822 V
@@ -60,11 +60,15 @@ one release, none while ready is low:
      - 0.903 V
      - 0.903 V
      - 1.060 V
-     - 0.907 V, one release
+     - 0.906 V, one release
 
-The deck places breakpoints 5 to 50 ns apart around each release, because a
-1 us return read with 200 ns steps can be off by more than 100 mV, and it
-takes 12 to 14 s per corner.
+The deck takes 100 ns steps through each dropout and its return, a
+thousandth of each plain ramp, and 50 ns on the rippled ramp so that it
+follows the ripple. This detector releases 1 to 2 us after its threshold,
+so the 1 us returns read the full rail, and a 10 us return is read to about
+12 mV. With 20 ns steps the deck stopped at ss_cold on the return of the
+200 us dropout, as clear passed the threshold of M12 and M13. The deck takes
+15 to 16 s per corner.
 
 Over 10 mismatch samples (`signoff sim signoff/taut_rail.toml vcore_ramp
 --corner CORNER --samples 10`) release_v has a mean of 0.841 V and a sigma
