@@ -70,13 +70,11 @@ so the 1 us returns read the full rail, and a 10 us return is read to about
 200 us dropout, as clear passed the threshold of M12 and M13. The deck takes
 15 to 16 s per corner.
 
-Over 10 mismatch samples (`signoff sim signoff/taut_rail.toml vcore_ramp
---corner CORNER --samples 10`) release_v has a mean of 0.841 V and a sigma
-of 9.0 mV at tt, 0.821 V and 7.6 mV at ff_cold, and 0.897 V and 16.2 mV at
-ff_hot, so mean and 3 sigma lie within 0.798 to 0.945 V. Two of the samples
-at ff_cold stopped ngspice at the detector's decision, one in the ripple
-case at 619 us and one on two of its 10 us returns, with every other case
-of those samples read.
+Over 10 mismatch samples on commit 84de954 (`signoff sim
+signoff/taut_rail.toml vcore_ramp --corner CORNER --samples 10`) release_v
+has a mean of 0.841 V and a sigma of 8.7 mV at tt, 0.821 V and 7.5 mV at
+ff_cold, and 0.902 V and 17.4 mV at ff_hot, so mean and 3 sigma lie within
+0.798 to 0.954 V. Every sample finished.
 
 Still open
 ----------

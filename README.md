@@ -27,68 +27,75 @@ reset is released.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn and no model
-is built yet), from run P: `signoff run signoff/taut_rail.toml` on commit
-a5ab916, 2026-12-26, on 8 cores, which ended SIGNOFF OPEN with every row
-that it runs met and every run at every corner and sample finished. Each
-cell gives the worst figure at that corner (the range over the 10 mismatch
-samples for the trip rows, and over 10 samples at ss_cold for
-ready_mismatch), and in brackets its margin to the nearer limit. The last
-column is the least margin over the corners. A blank cell is a corner that
-the row does not name. vref_drift runs its own temperatures, so its ss_cold
-and ff_cold columns stand for ss and ff at -40, 27 and 125 C. The rows after
-psrr_1mhz in the configuration are the project's own: reset_held_slow,
-ready_after_settle, ready_mismatch, vcore_release, vref_drift, psrr_1mhz,
-second_state, ready_in_second_state, no_reset_on_steps, and the two
-crossing rows wakeup_high_supply (ss_cold with VDD at 3.6 V) and
-reset_held_low_supply (ff corners with VDD at 3.0 V, 100 us ramp).
+is built yet), from run T: `bash .ci/run` on a clean clone of commit
+84de954 with an empty HOME, 2026-12-26, on 8 cores, which ended SIGNOFF
+OPEN with every row that it runs met and every run at every corner and
+sample finished. Each cell gives the worst figure at that corner (the range
+over the 10 mismatch samples for the trip rows, over 10 samples at ss_cold
+for ready_mismatch and wakeup_worst_phase), and in brackets its margin to
+the nearer limit. The last column is the least margin over the corners. A
+blank cell is a corner that the row does not name. vref_drift runs its own
+temperatures, so its ss_cold and ff_cold columns stand for ss and ff at
+-40, 27 and 125 C. The table is written by doc/results_table.py from the
+run's values.csv. The rows from reset_held_slow on are the project's own:
+reset_held_slow, reset_held_brownout (brown-outs
+of 0.2 to 3 us to depths of 0 to 2.5 V), ready_after_settle,
+ready_mismatch, vcore_release, vref_drift, psrr_1mhz, second_state,
+ready_in_second_state, no_reset_on_steps, and the crossing rows
+wakeup_high_supply and wakeup_worst_phase (ss_cold with VDD at 3.6 V and the
+clock in its worst phase) and reset_held_low_supply (ff corners with VDD at
+3.0 V, 100 us ramp).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | least margin |
 |---|---|---|---|---|---|---|---|
 | trip_trimmed | 2.80725 to 2.89275 V | 2.8387 to 2.8598 (31.5 mV) | 2.8436 to 2.8661 (26.7 mV) | 2.8531 to 2.8722 (20.5 mV) | 2.8536 to 2.8704 (22.4 mV) | 2.8407 to 2.8571 (33.4 mV) | 20.5 mV at ss_hot |
-| trip_untrimmed | 2.7075 to 2.9925 V | 2.8210 to 2.8714 (113.5 mV) | 2.8431 to 2.8906 (101.9 mV) | 2.8444 to 2.9011 (91.4 mV) | 2.8243 to 2.8704 (116.8 mV) | 2.8022 to 2.8571 (94.7 mV) | 91.4 mV at ss_hot |
-| hysteresis | 40 to 80 mV | 57.0 to 58.6 (17 mV) | 57.8 to 60.3 (17.8 mV) | 57.2 to 59.5 (17.2 mV) | 57.5 to 59.3 (17.5 mV) | 56.5 to 58.0 (16.5 mV) | 16.5 mV at ff_hot |
+| trip_untrimmed | 2.7075 to 2.9925 V | 2.821 to 2.8714 (113.5 mV) | 2.8431 to 2.8906 (101.9 mV) | 2.8444 to 2.9011 (91.4 mV) | 2.8243 to 2.8704 (116.8 mV) | 2.8022 to 2.8571 (94.7 mV) | 91.4 mV at ss_hot |
+| hysteresis | 40 to 80 mV | 57.04 to 58.59 (17 mV) | 57.76 to 60.27 (17.8 mV) | 57.22 to 59.48 (17.2 mV) | 57.48 to 59.29 (17.5 mV) | 56.47 to 58.05 (16.5 mV) | 16.5 mV at ff_hot |
 | trip_trimmed_1pct (stretch) | 2.8215 to 2.8785 V | 2.8387 to 2.8598 (17.2 mV) | 2.8436 to 2.8661 (12.4 mV) | 2.8531 to 2.8722 (6.3 mV) | 2.8536 to 2.8704 (8.1 mV) | 2.8407 to 2.8571 (19.2 mV) | 6.3 mV at ss_hot |
-| detection_delay | at most 5 us | 1.75 (3.25 us) | 2.27 (2.73 us) | 1.98 (3.02 us) | 1.35 (3.65 us) | 1.29 (3.71 us) | 2.73 us at ss_cold |
-| ripple_shift (stretch) | -10 to 10 mV | 0.208 (9.79 mV) | 0.086 (9.91 mV) | -0.036 (9.96 mV) | 4.67 (5.33 mV) | 4.73 (5.27 mV) | 5.27 mV at ff_hot |
+| detection_delay | at most 5 us | 1.753 (3.25 us) | 2.273 (2.73 us) | 1.988 (3.01 us) | 1.354 (3.65 us) | 1.296 (3.7 us) | 2.73 us at ss_cold |
+| ripple_shift (stretch) | -10 to 10 mV | 0.197 (9.8 mV) | 0.091 (9.91 mV) | -0.037 (9.96 mV) | 4.664 (5.34 mV) | 4.723 (5.28 mV) | 5.28 mV at ff_hot |
 | reset_held | at most 0.12 V | 0.07 uV (120.0 mV) | 0.00 uV to 0.01 uV (120.0 mV) | 0.82 uV (120.0 mV) | 0.06 uV (120.0 mV) | 20.77 uV (120.0 mV) | 120.0 mV at ff_hot |
-| wakeup | at most 25 us | 20.5 (4.49 us) | 23.5 (1.49 us) | 20.5 (4.49 us) | 19.5 (5.49 us) | 17.5 (7.49 us) | 1.49 us at ss_cold |
-| flag_after_settle | at least 0 us | 7.26 (7.26 us) | 5.65 (5.65 us) | 6.17 (6.17 us) | 7.59 (7.59 us) | 7.97 (7.97 us) | 5.65 us at ss_cold |
-| active_current | at most 40 uA | 17.0 (23 uA) |  |  |  |  | 23 uA at tt |
-| powerdown_current | at most 1 uA |  |  |  |  | 9.47 nA (0.991 uA) | 0.991 uA at ff_hot |
-| hbt_stress | at most 1.2 V | 0.87 (329.6 mV) | 0.988 (211.5 mV) | 0.724 (476.2 mV) | 1.00 (198.3 mV) | 0.73 (470.4 mV) | 198.3 mV at ff_cold |
-| function_typical | 0 violations | 0 |  |  |  |  | none allowed |
-| function | 0 violations | 0 | 0 | 0 | 0 | 0 | none allowed |
-| loop_stability | at least 45 deg | 89.7 (44.7 deg) | 88.5 (43.5 deg) | 88.7 (43.7 deg) | 91.1 (46.1 deg) | 91.3 (46.3 deg) | 43.5 deg at ss_cold |
-| startup_bandgap | at most 25 us | 12.3 (12.7 us) | 14.2 (10.8 us) | 15.2 (9.81 us) | 11.3 (13.7 us) | 11.3 (13.7 us) | 9.81 us at ss_hot |
-| startup_bias | at most 25 us | 10.1 (14.9 us) | 10.2 (14.8 us) | 10.1 (14.9 us) | 10.1 (14.9 us) | 10.0 (15 us) | 14.8 us at ss_cold |
-| reset_held_slow | at most 0.12 V | 0.07 uV (120.0 mV) | 0.01 uV (120.0 mV) | 0.82 uV (120.0 mV) | 0.07 uV (120.0 mV) | 20.78 uV (120.0 mV) | 120.0 mV at ff_hot |
-| ready_after_settle | at most 1 % | 0.0138 (0.986 %) | 0.00861 (0.991 %) | 0.0944 (0.906 %) | 0.0665 (0.933 %) | 0.1 (0.9 %) | 0.9 % at ff_hot |
-| ready_mismatch | at most 25 us |  | 21.0 to 21.8 (3.19 us) |  |  |  | 3.19 us at ss_cold |
-| vcore_release | 0.75 to 1 V | 0.847 (97.2 mV) | 0.877 (123.4 mV) | 0.861 (110.7 mV) | 0.822 (71.6 mV) | 0.903 (97.2 mV) | 71.6 mV at ff_cold |
-| vref_drift | at most 0.4 % | 0.265 (0.135 %) | 0.329 (0.0714 %) |  | 0.358 (0.042 %) |  | 0.042 % at ff_cold |
-| psrr_1mhz | at least 40 dB | 48.9 (8.88 dB) | 49.8 (9.76 dB) | 54.0 (14 dB) | 46.6 (6.63 dB) | 47.1 (7.09 dB) | 6.63 dB at ff_cold |
-| second_state | at most 0.2 % | 0.00025 (0.200 %) | 0.000331 (0.200 %) | 0.000413 (0.200 %) | 0.00025 (0.200 %) | 0.000335 (0.200 %) | 0.2 % at ss_hot |
-| ready_in_second_state | at most 1 % | 0.144 (0.856 %) | 0.0942 (0.906 %) | 0.204 (0.796 %) | 0.122 (0.878 %) | 0.185 (0.815 %) | 0.796 % at ss_hot |
-| no_reset_on_steps | 0 resets | 0 | 0 | 0 | 0 | 0 | none allowed |
-| wakeup_high_supply | at most 25 us |  | 23.5 (1.49 us) |  |  |  | 1.49 us at ss_cold |
+| wakeup | at most 25 us | 17.51 (7.49 us) | 20.51 (4.49 us) | 17.51 (7.49 us) | 16.51 (8.49 us) | 14.51 (10.5 us) | 4.49 us at ss_cold |
+| flag_after_settle | at least 0 us | 4.256 (4.26 us) | 2.654 (2.65 us) | 3.166 (3.17 us) | 4.59 (4.59 us) | 4.966 (4.97 us) | 2.65 us at ss_cold |
+| active_current | at most 40 uA | 19.08 (20.9 uA) |  |  |  |  | 20.9 uA at tt |
+| powerdown_current | at most 1 uA |  |  |  |  | 0.009639 (0.99 uA) | 0.99 uA at ff_hot |
+| hbt_stress | at most 1.2 V | 0.87045 (329.6 mV) | 0.98846 (211.5 mV) | 0.72373 (476.3 mV) | 1.0017 (198.3 mV) | 0.72964 (470.4 mV) | 198.3 mV at ff_cold |
+| function_typical | 0 | 0 |  |  |  |  | none allowed |
+| function | 0 | 0 | 0 | 0 | 0 | 0 | none allowed |
+| loop_stability | at least 45 deg | 89.69 (44.7 deg) | 88.48 (43.5 deg) | 88.74 (43.7 deg) | 91.13 (46.1 deg) | 91.3 (46.3 deg) | 43.5 deg at ss_cold |
+| startup_bandgap | at most 25 us | 12.26 (12.7 us) | 14.21 (10.8 us) | 15.19 (9.81 us) | 11.27 (13.7 us) | 11.27 (13.7 us) | 9.81 us at ss_hot |
+| startup_bias | at most 25 us | 10.12 (14.9 us) | 10.23 (14.8 us) | 10.06 (14.9 us) | 10.14 (14.9 us) | 10.01 (15 us) | 14.8 us at ss_cold |
+| reset_held_slow | at most 0.12 V | 0.08 uV (120.0 mV) | 0.01 uV (120.0 mV) | 0.83 uV (120.0 mV) | 0.07 uV (120.0 mV) | 20.79 uV (120.0 mV) | 120.0 mV at ff_hot |
+| reset_held_brownout | at most 0.12 V | 0.07 uV (120.0 mV) | 0.02 uV (120.0 mV) | 0.82 uV (120.0 mV) | 0.06 uV (120.0 mV) | 20.77 uV (120.0 mV) | 120.0 mV at ff_hot |
+| ready_after_settle | at most 1 % | 0.01376 (0.986 %) | 0.008611 (0.991 %) | 0.09443 (0.906 %) | 0.06651 (0.933 %) | 0.1003 (0.9 %) | 0.9 % at ff_hot |
+| ready_mismatch | at most 25 us |  | 20.95 to 21.81 (3.19 us) |  |  |  | 3.19 us at ss_cold |
+| vcore_release | 0.75 to 1 V | 0.84128 (91.3 mV) | 0.8646 (114.6 mV) | 0.85142 (101.4 mV) | 0.82227 (72.3 mV) | 0.9028 (97.2 mV) | 72.3 mV at ff_cold |
+| vref_drift | at most 0.4 % | 0.2651 (0.135 %) | 0.3286 (0.0714 %) |  | 0.358 (0.042 %) |  | 0.042 % at ff_cold |
+| psrr_1mhz | at least 40 dB | 48.87 (8.87 dB) | 49.78 (9.78 dB) | 53.93 (13.9 dB) | 46.7 (6.7 dB) | 47.02 (7.02 dB) | 6.7 dB at ff_cold |
+| second_state | at most 0.2 % | 0.0002501 (0.2 %) | 0.0003312 (0.2 %) | 0.0004131 (0.2 %) | 0.00025 (0.2 %) | 0.0003352 (0.2 %) | 0.2 % at ss_hot |
+| ready_in_second_state | at most 1 % | 0.1442 (0.856 %) | 0.09424 (0.906 %) | 0.2042 (0.796 %) | 0.1218 (0.878 %) | 0.1852 (0.815 %) | 0.796 % at ss_hot |
+| no_reset_on_steps | 0 | 0 | 0 | 0 | 0 | 0 | none allowed |
+| wakeup_high_supply | at most 25 us |  | 21.38 (3.62 us) |  |  |  | 3.62 us at ss_cold |
+| wakeup_worst_phase | at most 23 us |  | 21.03 to 21.99 (1.01 us) |  |  |  | 1.01 us at ss_cold |
 | reset_held_low_supply | at most 0.12 V |  |  |  | 0.07 uV (120.0 mV) | 20.77 uV (120.0 mV) | 120.0 mV at ff_hot |
 
-Run P took 15 min 11 s of wall time on a machine shared with
-other simulations and 91.2 minutes of summed CPU time. Run Q, `bash .ci/run`
-on a clean clone of commit 2c695f0 with an empty HOME, ended SIGNOFF OPEN
-with every figure equal to run P's, in 17 min 47 s of wall time and 101.7
-minutes of CPU time for the whole job (netlisting, synthesis and tests
-included), while two other ngspice runs shared the 8 cores throughout. The earlier sign-off
-runs H to O (O being the CI run of commit a475f2f) are the ones that
-findings R29 to R36 and R42 of the design review come from.
+Run T took 12 min 17 s of wall time and 96.0 minutes of summed CPU time for
+the whole job (netlisting, synthesis, tests and sign-off), alone on the
+machine. Runs R and S, the CI runs of commits c438be9 and 829b5d6, ended
+SIGNOFF FAIL: R on a stop of the slowramp bench at ff_cold
+(doc/failures/crossing-stops.rst) and S on a check of the cycle bench that
+still assumed eight counted cycles (doc/failures/cycle-count-check.rst). Run
+P (commit a5ab916) and the earlier runs H to O are the ones that findings
+R29 to R36, R42 and R44 of the design review come from.
 
 The error budget of the trimmed trip point, per corner and term by term with
 the worst sample beside the nominal run, is in doc/error_budget.rst (from
-run P's samples and `make error-budget`). The crossings of process, supply
+run P's samples and `make error-budget`, on the circuit before the VDD
+qualifier and the count of five). The crossings of process, supply
 and passives that the specification's ranges allow are in doc/crossings.rst
 (`make crossings`), with what they found and what is still open.
 
-In power-down at ff_hot the supply deck of run P reads 9.47 nA in all. Over 8
+In power-down at ff_hot the supply deck of run T reads 9.64 nA in all. Over 8
 mismatch samples at ss_cold on the circuit of commit 2cbcc0e (`make
 startup-mismatch`, 2026-12-25), vref came within 1% 6.69
 to 6.94 us and ready rose 13.51 to 14.20 us after pd release. The bandgap's
