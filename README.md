@@ -142,4 +142,4 @@ machine lacks them. No package named by the specification had to be replaced.
 | tcl/ | extraction library, trim script and the trip point's error budget, netlist converter |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | Tcl tests and their cases |
-| doc/ | datasheet, design review, crossings, error budget, design failure notes |
+| doc/ | datasheet, design review, crossings, error budget, design failure notes, the generator of the README's table of results |
