@@ -364,7 +364,7 @@ corners.
   and 0.748 V with the fast process hot and wcs passives, against 0.75 to
   1.0 V. The level shifter's detector sets its threshold with an rhigh
   resistor against MOS devices. The vcore_ramp deck with its ready cases
-  reads 1.017 V and 0.749 V there on the circuit of commit aca4a2a
+  reads 1.018 V and 0.748 V there on the circuit of commit 829b5d6
   (doc/failures/core-rail-return-ready.rst).
 - The slowramp bench stopped at ff_cold_3v0 (10.42 ms, in its 0.5 mV/us
   trip section, as the comparator's output crossed mid-rail) and at

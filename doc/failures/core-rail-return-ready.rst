@@ -80,8 +80,9 @@ Still open
 ----------
 
 The detector's threshold is still set by R2 (rhigh) against M9 (hv NMOS), so
-the crossings of passives against transistors read 1.017 V
-(ss_hot_passives_bcs) and 0.749 V (ff_hot_passives_wcs) with this deck
+the crossings of passives against transistors read 1.018 V
+(ss_hot_passives_bcs) and 0.748 V (ff_hot_passives_wcs) with this deck on
+commit 829b5d6
 (`signoff sim benches/crossings.toml vcore_ramp --corner CROSSING --samples
 0`).
 
@@ -100,3 +101,11 @@ pulse of zero width. With working windows, about 1 ns apart through each
 at ff_cold finished, and release_v read 0.824 to 0.844 V. The deck then took
 about 3 min of CPU per corner, the detector's decision chain still needs
 those steps to converge, and its mismatch run was not repeated with them.
+
+The detector of two hv NMOS with rhigh that an earlier repair had built
+needed 5 ns steps in its dropout runs. Its decks were not kept, so that was
+not reproduced. A variant of the vref detector with 2.5 fF from core_low
+back to its reference, for a sharper snap, stopped ngspice at 100 ns steps
+at the onset of the snap and passed at 20 and 5 ns, so positive feedback
+closed through a capacitor onto a high-impedance node is the likely cause.
+Both detectors here keep their feedback resistive or in current.
