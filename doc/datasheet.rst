@@ -74,7 +74,7 @@ A fast brown-out can leave vdd_ok and ready reading high at a VDD too low for
 their own logic, and both rise with VDD when it returns. A third hv NMOS at
 the foot of the stack is therefore gated by a chain of two hv PMOS diodes
 from VDD, which keeps the stack off below 1.4 to 2.3 V of VDD over the
-corners, above the supply at which the bandgap's headroom check clears
+corners (a DC sweep, doc/failures/brownout-release.rst), above the supply at which the bandgap's headroom check clears
 ready. The chain has no state of its own, so brown-outs of any depth and
 length find reset asserted on the return.
 

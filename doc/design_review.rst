@@ -489,8 +489,9 @@ named in the README; single benches name their command.
        dropout and rising at 0.3 and 0.7 of the return or 5 us after it,
        and with 20 mV of 1 MHz ripple: 0.724 V at ff_cold and an early
        release at tt before the fix, 0.822 to 0.903 V with one release in
-       every case after; 10 mismatch samples at tt, ff_cold
-       and ff_hot, 0.798 to 0.954 V at mean and 3 sigma; run T
+       every case after; 10 mismatch samples at tt, ss_hot, ff_cold
+       and ff_hot, 0.798 to 0.954 V at mean and 3 sigma, and 5 of 10
+       stopped at ss_cold (signoff/pending); run T
    * - R47
      - wake-up has 1.49 us of margin at ss_cold with the clock in one
        phase; with rst_n at 13.96 to 14.75 us over 10 samples at 3.6 V and

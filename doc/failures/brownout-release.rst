@@ -50,8 +50,9 @@ A third hv NMOS, M35, sits at the bottom of the stack with its gate on
 vdd_valid, the foot of a chain from VDD of two diode-connected hv PMOS
 (M33, M34) and an rhigh resistor (R3) to vss. vdd_valid stays at vss until
 VDD exceeds two hv PMOS thresholds, and the stack then needs one hv NMOS
-threshold more. In a DC sweep of the stack against M3 the onset of
-conduction lies at 1.94 V (tt), 2.29 V (ss_cold), 1.79 V (ss_hot), 1.93 V
+threshold more. In a DC sweep of the chain and the stack against M3 (a
+scratch deck run outside CI at the kit's corners, not committed) the onset
+of conduction lies at 1.94 V (tt), 2.29 V (ss_cold), 1.79 V (ss_hot), 1.93 V
 (ff_cold) and 1.44 V (ff_hot), and at 1.36 to 1.89 V with the passives
 crossed, above the supply at which each corner's headroom check clears
 ready. sense is below 2 mV at 2.7 V at every corner. The pull-down is a
@@ -66,11 +67,12 @@ bench, with vdd_ok and ready held high, a fall to 0.6 V in 0.1 us with a
 0.2 us rest left rst_n high at ff_hot and ss_hot. R3 is now 0.85 MOhm, a
 fifth of the length, which brings that fall to tens of ns. With the macro's
 own vdd_ok and ready the deck's 0.1 us fall with a 0.2 us rest passes at
-ss_hot and ff_hot with either resistor, so the deck does not tell them
+ss_hot and ff_hot with either resistor (the same command, outside CI), so the deck does not tell them
 apart.
 
-With the fix the same command reads at most 21 uV on every return at all
-five corners, and rst_n is high again before each brown-out starts.
+With the fix run T reads at most 20.8 uV on every return at all five
+corners (row reset_held_brownout), and rst_n is high again before each
+brown-out starts.
 
 A brown-out shorter than the detection delay can pass without a reset. Once
 the stack opens, M3 lifts sense in 0.1 to 0.2 us, so the deck's rests are

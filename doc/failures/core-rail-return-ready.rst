@@ -70,11 +70,14 @@ so the 1 us returns read the full rail, and a 10 us return is read to about
 200 us dropout, as clear passed the threshold of M12 and M13. The deck takes
 15 to 16 s per corner.
 
-Over 10 mismatch samples on commit 84de954 (`signoff sim
-signoff/taut_rail.toml vcore_ramp --corner CORNER --samples 10`) release_v
-has a mean of 0.841 V and a sigma of 8.7 mV at tt, 0.821 V and 7.5 mV at
-ff_cold, and 0.902 V and 17.4 mV at ff_hot, so mean and 3 sigma lie within
-0.798 to 0.954 V. Every sample finished.
+Over 10 mismatch samples (`signoff sim signoff/taut_rail.toml vcore_ramp
+--corner CORNER --samples 10`, commits 84de954 and e3310a5, whose level
+shifter and deck are the same) release_v has a mean and sigma of 0.841 V and
+8.7 mV at tt, 0.851 V and 8.6 mV at ss_hot, 0.821 V and 7.5 mV at ff_cold,
+and 0.902 V and 17.4 mV at ff_hot, so mean and 3 sigma lie within 0.798 to
+0.954 V there. At ss_cold 5 of the 10 samples stopped ngspice at 10.47 us,
+on the 10 us ramp just as the power-on clear snapped, so its 3 sigma is not
+shown. The row runs no samples, so CI does not meet these stops.
 
 Still open
 ----------
@@ -88,8 +91,9 @@ commit 829b5d6
 
 A detector that compares vcore with 0.7 of vref in the VDD domain, with its
 hysteresis switched as a mirror leg inside the comparator, was built and
-reviewed (rows R52 to R55 of the design review), and is not in the macro. It
-read 0.832 to 0.856 V on ramps at every corner and at both crossings. Its
+reviewed (rows R52 to R55 of the design review), and is not in the macro. On
+commit 6ddcb37 of its branch it read 0.832 to 0.856 V on ramps at every
+corner and at both crossings. Its
 vcore_ramp deck first stopped at ff_cold as vcore passed the threshold on a
 1 us return. The cause was a floating node between the two series PMOS of
 the NOR that gates ready, which Newton's iterates threw to hundreds of
@@ -97,8 +101,9 @@ volts. An NMOS that ties it to vss while the upper PMOS is off removed that
 stop. The deck's breakpoint windows were then found to have set no
 breakpoints after their first period, because ngspice drops them for a
 pulse of zero width. With working windows, about 1 ns apart through each
-1 us return, every corner, both crossings and 10 mismatch samples at tt and
-at ff_cold finished, and release_v read 0.824 to 0.844 V. The deck then took
+1 us return (commit 20410cc of its branch), every corner, both crossings and
+10 mismatch samples at tt and at ff_cold finished, and release_v read 0.824
+to 0.844 V. The deck then took
 about 3 min of CPU per corner, the detector's decision chain still needs
 those steps to converge, and its mismatch run was not repeated with them.
 

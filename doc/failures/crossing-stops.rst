@@ -165,3 +165,10 @@ snap) and at 13.98 ms. Cd went back to 24 um, at which the bench passes at
 ff_cold with its 1 us steps, as in runs P and R at the other corners, and
 finding R47 is met by the sequencer's count instead. The stress and slowramp
 stops at the crossings stay in signoff/pending.
+
+A sign-off run outside CI on commit 69c3d74, with R3 of the level shifter's
+VDD qualifier still at 3.4 MOhm, also stopped the trip bench in 3 of its 50
+samples (ff_cold sample 6, ff_hot samples 6 and 8, at the comparator's snap
+at 217.9 us) and the delay bench at ff_cold. Those three trip decks finished
+when rerun outside CI on the circuit with R3 at 0.85 MOhm, and runs T and
+its repeat finished every trip and delay run.
