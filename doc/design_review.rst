@@ -468,7 +468,8 @@ named in the README; single benches name their command.
      - high
      - M35 at the foot of the stack, gated by vdd_valid from two hv PMOS
        diodes and R3 from VDD, so the stack cannot conduct below 1.44 to
-       2.29 V of VDD over the corners (doc/failures/brownout-release.rst)
+       2.29 V of VDD over the corners in a DC sweep outside CI
+       (doc/failures/brownout-release.rst)
      - brownout deck (row reset_held_brownout), `signoff sim
        signoff/taut_rail.toml brownout --corner CORNER --samples 0`: highest
        rst_n 1.081 to 1.322 V at the five corners before the fix, at most

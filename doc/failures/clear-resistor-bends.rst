@@ -8,5 +8,5 @@ threshold against M9, so at a fifth of its resistance under stayed near
 0.6 V with vcore at 1.2 V, the detector never tripped, and rst_n was never
 released. The vcore_ramp deck found it on the next run outside CI at the
 five corners ("no release" in every case). R1 and R2 are back at 19 bends
-(commit c1981d8); the sign-off run that had used that netlist (on commit
-69c3d74, outside CI) was not used for any figure.
+(commit c1981d8). No sign-off run used the cut netlist; one delay run
+outside CI did, and no figure comes from it.
