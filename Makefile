@@ -2,17 +2,22 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
 LEAVES := bandgap bias trim_divider comparator level_shifter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SEQUENCER := build/rtl/wakeup_sequencer.spice
 COSIM := build/rtl/wakeup_sequencer.vvp
+LAYOUT := build/layout/sense_core.gds
+CORE_NETLIST := build/layout/sense_core.spice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch crossings error-budget clean
+.PHONY: all netlists rtl layout rules test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch crossings error-budget clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +28,21 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -qi '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 rtl: $(SEQUENCER) $(COSIM)
+
+layout: $(LAYOUT) $(CORE_NETLIST)
+
+$(LAYOUT): layout/sense_core.tcl
+	$(MAGIC) layout/sense_core.tcl
+
+# the netlist that every bench simulates: Magic's, through signoff, less the
+# resistor bodies that the kit's models already hold
+$(CORE_NETLIST): $(LAYOUT) $(NETLISTS) layout/resistor_bodies.tcl
+	signoff extract signoff/sense_core.toml -D core_netlist= --out build/signoff/sense_core_magic sense_core
+	tclsh layout/resistor_bodies.tcl build/extracted/sense_core.spice $@
+
+# LU.b and the wide-metal spacing, measured apart from the kit's deck
+rules: $(LAYOUT)
+	tclsh layout/rules.tcl $(LAYOUT) sense_core
 
 build/rtl/wakeup_sequencer.json: rtl/wakeup_sequencer.sv rtl/synth.ys
 	@mkdir -p $(@D)
@@ -41,6 +61,7 @@ $(COSIM): build/rtl/wakeup_sequencer_cells.v benches/sequencer_cosim.v
 # what CI runs: the Tcl tests, then sign-off on every configuration
 test: all
 	tclsh tests/all.tcl
+	tclsh layout/rules.tcl $(LAYOUT) sense_core
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

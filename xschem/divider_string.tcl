@@ -169,18 +169,6 @@ proc divider::build {} {
     place sg13_hv_nmos $x -1600 "name=M$device model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X" \
         {vtap pd vss vss}
     note [expr {$x + 50}] -1620 "clamps the tap in pd, so that it rises from 0 V"
-
-    # wire load estimates
-    set index 2
-    set x 4000
-    for {set k 0} {$k < $taps} {incr k} {
-        place cap_cpara $x [expr {-2400 + $k * 100}] "name=C$index model=cparasitic C=5f spiceprefix=X" \
-            [list [node [expr {$first_tap + $k}]] vss]
-        incr index
-    }
-    note $x -2500 "wire load estimates, taps to the mux"
-    place cap_cpara 4200 -2400 "name=C$index model=cparasitic C=20f spiceprefix=X" {mux vss}
-    note 4230 -2420 "wire load estimate, mux output to the filter"
 }
 
 divider::build
