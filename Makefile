@@ -41,8 +41,9 @@ $(CORE_NETLIST): $(LAYOUT) $(NETLISTS) layout/resistor_bodies.tcl
 	tclsh layout/resistor_bodies.tcl build/extracted/sense_core.spice $@
 
 # LU.b and the wide-metal spacing, measured apart from the kit's deck
-rules: $(LAYOUT)
+rules: $(LAYOUT) $(CORE_NETLIST)
 	tclsh layout/rules.tcl $(LAYOUT) sense_core
+	tclsh layout/string_taps.tcl $(CORE_NETLIST)
 
 build/rtl/wakeup_sequencer.json: rtl/wakeup_sequencer.sv rtl/synth.ys
 	@mkdir -p $(@D)
@@ -62,6 +63,7 @@ $(COSIM): build/rtl/wakeup_sequencer_cells.v benches/sequencer_cosim.v
 test: all
 	tclsh tests/all.tcl
 	tclsh layout/rules.tcl $(LAYOUT) sense_core
+	tclsh layout/string_taps.tcl $(CORE_NETLIST)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -120,9 +120,11 @@ proc bench::say {name value {format %.6g}} {
 # trip points from slow supply ramps of 1 mV/us in a transient that starts
 # from 0 V, so the circuit powers up as in use and keeps its state; the
 # filter lag (about 1.3 us) moves each trip point outward by about 1.3 mV.
-# The maximum step of 100 ns resolves the comparator's snap through the
-# hysteresis loop (time constant near 1 us); with 500 ns steps ngspice
-# stepped across the snap and stopped with 'timestep too small'.
+# The maximum step of 50 ns resolves the comparator's snap through the
+# hysteresis loop and its first rise after ready (time constant of a few
+# hundred ns at the fast corners); with 500 ns steps ngspice stepped across
+# the snap and stopped, and with 100 ns it stopped on the extracted core as
+# vdd_ok first rose at ff_cold and ff_hot.
 # A dc sweep can't serve: at the switching point the hysteresis loop leaves
 # Newton no nearby solution, and ngspice's fallback restarts from zero.
 proc bench::static_circuit {corner code} {
@@ -173,7 +175,7 @@ proc bench::trips {corner name temp code expected {directions fall} {half 0.025}
         lappend ramp [set at [expr {$at + ($high - $low) / $slope}]] $high
     }
     run $corner $name $temp [join [list [static_circuit $corner $code] [pwl vsupply supply 0 $ramp]] \n] \
-        [join [list "cd $dir" "save [probes]" "tran 50n [format %.4g $at] 0 100n" "write $name.raw"] \n]
+        [join [list "cd $dir" "save [probes]" "tran 50n [format %.4g $at] 0 50n" "write $name.raw"] \n]
     set raw [extract::read_raw [file join $dir $name.raw]]
     set trips [at_trip $raw fall $start]
     if {"rise" in $directions} {

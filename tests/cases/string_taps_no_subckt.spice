@@ -1,0 +1,5 @@
+* sense_core, extracted by Magic
+X0 net_1_6_1_33 vss vss rhigh l=5.2u w=2u
+X1 net_1_6_1_33 net_2_6_2_33 vss rhigh l=5.2u w=2u
+X2 vdd pd net_2_6_2_33 vdd sg13_hv_pmos w=10u l=0.45u
+Cw0 net_1_6_1_33 net_2_6_2_33 6.19e-16
