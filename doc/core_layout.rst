@@ -5,7 +5,9 @@ sense_core, the comparator with its trim divider, is the part of taut-rail
 whose matching sets the trip point, so it is the part that is drawn.
 layout/sense_core.tcl draws it in Magic from the kit's own device generators
 and writes build/layout/sense_core.gds and the picture below (`make
-layout`). The core measures 256.2 um by 108.8 um (27,869 um2).
+layout`). The core measures 256.2 um by 108.8 um (27,869 um2). Figures on
+this page come from run V, the CI run of commit ff22f15, and from `make
+rules` and the extracted netlist of that commit.
 
 .. image:: sense_core_layout.png
 

@@ -108,5 +108,6 @@ Characteristics
 
 The characteristics measured so far are listed, with the runs that made
 them, in the README's table of results. The trip-point, hysteresis and
-detection-delay rows are met on the schematic and wait for the extracted
-core.
+detection-delay rows are met at every corner on the extracted core, with
+the bandgap, the bias and the level shifter as schematics (run V). The
+core's layout is described in doc/core_layout.rst.

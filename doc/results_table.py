@@ -1,12 +1,14 @@
-# the README's table of results from a sign-off run's values.csv:
-# python3 doc/results_table.py build/signoff/taut_rail, from the project's root
-import csv, sys, tomllib, collections
+# the README's tables of results from a sign-off run's values.csv:
+# python3 doc/results_table.py build/signoff/NAME, from the project's root
+import csv, os, sys, tomllib, collections
 run = sys.argv[1]
+name = os.path.basename(run.rstrip('/'))
 rows = collections.OrderedDict()
 for r in csv.DictReader(open(f'{run}/spec/values.csv')):
     rows.setdefault(r['row'], []).append(r)
 limits = collections.OrderedDict()
-for f in ['signoff/taut_rail.limits.toml', 'signoff/taut_rail.toml']:
+for f in [f'signoff/{name}.limits.toml', f'signoff/{name}.toml']:
+    if not os.path.exists(f): continue
     for s in tomllib.load(open(f, 'rb')).get('spec', []):
         limits[s['name']] = s
 corners = ['tt', 'ss_cold', 'ss_hot', 'ff_cold', 'ff_hot']
