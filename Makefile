@@ -11,13 +11,14 @@ SEQUENCER := build/rtl/wakeup_sequencer.spice
 COSIM := build/rtl/wakeup_sequencer.vvp
 LAYOUT := build/layout/sense_core.gds
 CORE_NETLIST := build/layout/sense_core.spice
+MODEL := build/model/taut_rail.osdi
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout rules test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch crossings error-budget clean
+.PHONY: all netlists rtl layout rules model flow test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch crossings error-budget clean
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -30,6 +31,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 rtl: $(SEQUENCER) $(COSIM)
 
 layout: $(LAYOUT) $(CORE_NETLIST)
+
+model: $(MODEL)
+
+# the behavioural model, which the model bench loads with pre_osdi
+$(MODEL): model/taut_rail.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 $(LAYOUT): layout/sense_core.tcl
 	$(MAGIC) layout/sense_core.tcl
@@ -44,6 +52,10 @@ $(CORE_NETLIST): $(LAYOUT) $(NETLISTS) layout/resistor_bodies.tcl
 rules: $(LAYOUT) $(CORE_NETLIST)
 	tclsh layout/rules.tcl $(LAYOUT) sense_core
 	tclsh layout/string_taps.tcl $(CORE_NETLIST)
+
+# the sequencer through the kit's stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 build/rtl/wakeup_sequencer.json: rtl/wakeup_sequencer.sv rtl/synth.ys
 	@mkdir -p $(@D)
