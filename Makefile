@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout rules model flow test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch crossings error-budget clean
+.PHONY: all netlists rtl layout rules model flow model-records datasheet test unit signoff run hysteresis-codes bandgap-mismatch startup-mismatch crossings error-budget clean
 
 all: netlists rtl layout model
 
@@ -106,6 +106,18 @@ CROSSING_BENCHES := loop recovery vcore_ramp delay drift step psrr supply ramp r
 
 crossings: all
 	@for corner in $(CROSSINGS); do signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1; echo "$$corner: exit $$?"; done
+
+# the model's records at the five corners, gathered for the datasheet's plots
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+model-records: all
+	@for corner in $(RECORD_CORNERS); do signoff sim signoff/taut_rail.toml model_records --corner $$corner --samples 0 --out build/model_records/$$corner || exit 1; done
+	tclsh model/records.tcl collect build/model_records $(RECORD_CORNERS)
+
+# the datasheet and its plots from the last sign-off run, named by RUN
+datasheet:
+	@test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN='run X, the CI run of commit 7713694'"; exit 1; }
+	tclsh doc/datasheet.tcl build/signoff/taut_rail "$(RUN)"
 
 # nominal trip runs at the five corners, then the budget page from the
 # mismatch samples of the last sign-off run, named by RUN

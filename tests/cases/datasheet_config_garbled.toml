@@ -1,0 +1,5 @@
+kind = "models"
+
+[[corner]]
+name = "tt
+process = "tt"

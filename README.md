@@ -32,11 +32,17 @@ netlist, capacitance only, with the bandgap, the bias and the level shifter
 as schematics. That covers every row below except loop_stability,
 startup_bandgap, startup_bias, second_state, ready_in_second_state and
 vref_drift (bandgap and bias alone) and vcore_release (level shifter alone),
-which are schematic. No model is built yet. The figures are from run V:
-`bash .ci/run` on a clean clone of commit ff22f15 with an empty HOME,
-2026-12-26, on 8 cores, which ended SIGNOFF OPEN for taut_rail, with every
-row that it runs met and every run at every corner and sample finished, and
-SIGNOFF PASS for sense_core. Each cell gives the worst figure at that corner
+which are schematic. model_agreement compares the behavioural model with
+the transistors, the sequencer rows come from Icarus on the RTL and on the
+gate netlist, and the flow rows from the sequencer routed by the kit's stock
+OpenROAD flow. The figures are from run X: `bash .ci/run` on a clean clone
+of commit 7713694 with an empty HOME, 2026-12-26, on 8 cores, which ended
+SIGNOFF PASS for taut_rail (36 of 36 rows, and the planted sequencer fault
+caught) and for sense_core, with every run at every corner and sample
+finished. The items still open stand in signoff/pending under the project's
+own keys, which the verdict does not count: the model's long records, the
+datasheet's plots in CI, two planted circuit faults, and the findings listed
+there. Each cell gives the worst figure at that corner
 (the range over the 10 mismatch samples for the trip rows, over 10 samples
 at ss_cold for ready_mismatch and wakeup_worst_phase), and in brackets its
 margin to the nearer limit. The last column is the least margin over the
@@ -71,6 +77,14 @@ clock in its worst phase) and reset_held_low_supply (ff corners with VDD at
 | loop_stability | at least 45 deg | 89.69 (44.7 deg) | 88.48 (43.5 deg) | 88.74 (43.7 deg) | 91.13 (46.1 deg) | 91.3 (46.3 deg) | 43.5 deg at ss_cold |
 | startup_bandgap | at most 25 us | 12.27 (12.7 us) | 14.21 (10.8 us) | 15.19 (9.81 us) | 11.27 (13.7 us) | 11.27 (13.7 us) | 9.81 us at ss_hot |
 | startup_bias | at most 25 us | 17.48 (7.52 us) | 21.28 (3.72 us) | 18.25 (6.75 us) | 16.31 (8.69 us) | 14.13 (10.9 us) | 3.72 us at ss_cold |
+| model_agreement | -10 to 10 mV | 0.879 (9.12 mV) | 0.7193 (9.28 mV) | 0.6816 (9.32 mV) | 0.9107 (9.09 mV) | 1.025 (8.98 mV) | 8.98 mV at ff_hot |
+| sequencer_bench | 0 | 0 |  |  |  |  | none allowed |
+| sequencer_reset | 0 | 0 |  |  |  |  | none allowed |
+| flow_routed | 0 | 0 |  |  |  |  | none allowed |
+| flow_setup_slow | at least 0 ns | 9.674 (9.67 ns) |  |  |  |  | 9.67 ns at tt |
+| flow_hold_slow | at least 0 ns | 0.291 (0.291 ns) |  |  |  |  | 0.291 ns at tt |
+| flow_setup_fast | at least 0 ns | 9.869 (9.87 ns) |  |  |  |  | 9.87 ns at tt |
+| flow_hold_fast | at least 0 ns | 0.123 (0.123 ns) |  |  |  |  | 0.123 ns at tt |
 | reset_held_slow | at most 0.12 V | 0.07 uV (120.0 mV) | 0.00 uV (120.0 mV) | 0.83 uV (120.0 mV) | 0.06 uV (120.0 mV) | 20.78 uV (120.0 mV) | 120.0 mV at ff_hot |
 | reset_held_brownout | at most 0.12 V | 0.07 uV (120.0 mV) | 0.02 uV (120.0 mV) | 0.82 uV (120.0 mV) | 0.06 uV (120.0 mV) | 20.77 uV (120.0 mV) | 120.0 mV at ff_hot |
 | ready_after_settle | at most 1 % | 0.04293 (0.957 %) | 0.07734 (0.923 %) | 0.1391 (0.861 %) | 0.01834 (0.982 %) | 0.06151 (0.938 %) | 0.861 % at ss_hot |
@@ -90,7 +104,7 @@ LVS against the schematic, the extraction, and its hysteresis from a deck
 that drives the core with its own vref of 1.1986 V and 1 uA of bias
 (benches/core_hysteresis.sp), over 10 mismatch samples at every corner. Its
 limits are the project's own, since the lock holds no sense_core.limits.toml
-yet, and signoff notes that. In run V it read:
+yet, and signoff notes that. In run X it read:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | least margin |
 |---|---|---|---|---|---|---|---|
@@ -103,17 +117,38 @@ the 516 fF on the resistors' bodies are already in the kit's resistor model
 untrimmed trip point moves from 2.8475 V on the schematic to 2.8472 V on the
 extraction, and the hysteresis from 57.94 mV to 59.93 mV (`signoff sim
 signoff/taut_rail.toml trip --corner tt --samples 0`). Against run T on the
-schematic core, the detection delay of run V is 0.17 to 0.27 us longer at
+schematic core, the detection delay of runs V and X is 0.17 to 0.27 us longer at
 every corner, and ripple_shift at ff_cold and ff_hot reads -0.33 mV where it
 read 4.7 mV. The cause of the second was not looked into.
 
-Run V took 22 min 41 s of wall time and 174.6 minutes of summed CPU time for
-the whole job, alone on the machine, against 12 min 17 s and 96.0 minutes
-for run T (commit 84de954), the last run on the schematic core. The extracted
-core costs most of the difference: the trip bench's 50 runs took 69 minutes,
-where one run on the schematic core takes 32 s at tt, and sense_core's own
-50 runs took 14 minutes. Run U, the CI
-run of commit 4c4d813, ended SIGNOFF FAIL on two trip runs that ngspice
+The behavioural model (model/taut_rail.va, doc/datasheet.rst and
+doc/model_records.rst) takes its
+parameters from block simulations at each corner (model/characterise.tcl):
+vref from the bandgap with its bias, the divider's ratio, the comparator's
+offset, gain and bandwidth from the drawn core, the level shifter's edge
+rate, and the wake-up time and supply currents. On the trip bench's ramp its
+falling trip point lies 0.68 to 1.02 mV above the transistors' at the five
+corners (model_agreement), and it takes about a thousandth of their CPU
+time on that ramp (560 to 1050 times less, read in 10 ms ticks). The
+sequencer's bench counts no failure and its reset test no unknown output, on
+the RTL and on the gate netlist. The flow routes the sequencer's 23 cells on
+a 95 um square die with no violation. Its worst setup slack with 5% derate is
+9.67 ns at the slow corner, set by the 10 ns bound on rst_n's release, and
+its worst hold slack 0.123 ns at the fast corner. The flow's own `make lvs`
+is not run, because as installed it writes "LVS not supported on this
+platform" and exits 0.
+
+Run X took 28 min 34 s of wall time and 198 minutes of summed CPU time for
+the whole job, with two helpers' single-core jobs beside it. Run V (commit
+ff22f15, the drawn core without the model, the sequencer bench and the
+flow) took 22 min 41 s and 174.6 minutes alone on the machine, against 12
+min 17 s and 96.0 minutes for run T (commit 84de954), the last run on the
+schematic core. The extracted core costs most of the difference: in run X
+the trip bench's 50 runs took 91 minutes, where one run on the schematic
+core takes 32 s at tt, and sense_core's own 50 runs took 14 minutes. The
+model bench took 5.6 minutes over its five corners and the flow about 1
+minute. Run W, the CI run of commit b3d8e0c, ended as run V did. Run U, the
+CI run of commit 4c4d813, ended SIGNOFF FAIL on two trip runs that ngspice
 stopped at the comparator's first edge
 (doc/failures/extracted-comparator-edge.rst). Runs R and S, the CI runs of
 commits c438be9 and 829b5d6, ended SIGNOFF FAIL: R on a stop of the
@@ -131,7 +166,7 @@ passives that the specification's ranges allow are in doc/crossings.rst
 (`make crossings`, on the schematic core), with what they found and what is
 still open.
 
-In power-down at ff_hot the supply deck of run V reads 9.09 nA in all. Over 8
+In power-down at ff_hot the supply deck of run X reads 9.09 nA in all. Over 8
 mismatch samples at ss_cold on the circuit of commit 2cbcc0e (`make
 startup-mismatch`, 2026-12-25), vref came within 1% 6.69
 to 6.94 us and ready rose 13.51 to 14.20 us after pd release. The bandgap's
@@ -153,6 +188,10 @@ of 400 and the sequencer's cells in Icarus.
 | `make run` | the main job: builds the netlists and the sequencer, and runs the whole macro through power-up, brown-out, recovery, power-down and wake-up at the typical corner, printing its figures |
 | `make test` | the tests that CI runs: the Tcl unit tests, the two layout scripts on the drawn core, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | draws sense_core in Magic (build/layout/sense_core.gds and doc/sense_core_layout.png), then the netlist that the benches simulate (build/layout/sense_core.spice) from `signoff extract` less the resistor bodies |
+| `make model` | compiles the behavioural model with OpenVAF (build/model/taut_rail.osdi) |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow, with its slacks at the slow and fast corners |
+| `make model-records` | the model's records at the five corners: the falling trip point from -40 to 125 C, each temperature's parameters from block simulations, and a 10 ms supply ramp (recorded run, doc/model_records.rst) |
+| `make datasheet RUN=...` | doc/datasheet.rst and its plots from build/signoff/taut_rail, its parameter sets and the model's records, with the run named |
 | `make rules` | LU.b and the wide-metal spacing measured on the drawn core (layout/rules.tcl), and the trim string's taps checked on its extraction (layout/string_taps.tcl) |
 | `make hysteresis-codes` | hysteresis at trim codes 1000 and 0111 at -40 C and 125 C (recorded run) |
 | `make bandgap-mismatch` | vref over 30 mismatch seeds at 27 C and its residual at -40 C and 125 C after a 27 C correction (recorded run) |
@@ -163,12 +202,14 @@ of 400 and the sequencer's cells in Icarus.
 The project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice (with its Icarus Verilog bridge for d_cosim), Icarus
 Verilog, xschem, Yosys with read_slang, Tcl with tcllib, Magic, Netgen,
-KLayout with its Python module (PYTHON_EXE, /opt/eda/bin/python3 unless set)
-and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is
-signed off. Until every row is met, `signoff run` ends SIGNOFF OPEN and the
-open items stand in signoff/pending, which CI prints. `.ci/run` installs Tcl,
-tcllib, ngspice, xschem, Icarus Verilog, Magic, Netgen and KLayout from the
-distribution where the machine lacks them. No package named by the specification had to be replaced.
+KLayout with its Python module (PYTHON_EXE, /opt/eda/bin/python3 unless set),
+OpenVAF, OpenROAD with OpenSTA and OpenROAD-flow-scripts (FLOW_HOME,
+/opt/orfs/flow unless set), gnuplot, and the IHP SG13G2 kit under PDK_ROOT.
+Only a run whose last line reads SIGNOFF PASS is signed off. A row not met makes `signoff run` end SIGNOFF OPEN, and every
+open item, the project's own among them, stands in signoff/pending, which CI
+prints. `.ci/run` installs Tcl,
+tcllib, ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, gnuplot and
+time from the distribution where the machine lacks them. No package named by the specification had to be replaced.
 
 ## Layout of the repository
 
@@ -179,7 +220,9 @@ distribution where the machine lacks them. No package named by the specification
 | rtl/ | wakeup_sequencer.sv, its Yosys script, and the script that turns the mapped netlist into Icarus code |
 | benches/ | plain ngspice decks, the command benches (trip, cycle and hysteresis codes, Tcl) with their shared procedures, the mismatch decks, and the configuration of the crossings |
 | tcl/ | extraction library, trim script and the trip point's error budget, netlist converter |
+| model/ | the Verilog-A behavioural model and its characterisation procedures |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow, and its slack report |
 | layout/ | the Magic script of sense_core, the own LU.b and wide-metal script, the check of the string's taps, and the step that takes the resistor bodies out of the extraction |
 | signoff/ | configurations of the macro and of the drawn core, locked limits copy, pending list |
-| tests/ | Tcl tests, their cases, and the planted layout faults |
-| doc/ | datasheet, design review, layout of the core with its picture, crossings, error budget, design failure notes, the generator of the README's tables of results |
+| tests/ | Tcl tests, their cases, and the planted faults |
+| doc/ | datasheet with its generator and plots, the model's records, design review, layout of the core with its picture, crossings, error budget, design failure notes, the generator of the README's tables of results |
