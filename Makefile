@@ -77,6 +77,9 @@ test: all
 	tclsh layout/rules.tcl $(LAYOUT) sense_core
 	tclsh layout/string_taps.tcl $(CORE_NETLIST)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	$(MAKE) model-records
+	@mkdir -p build/datasheet && cp doc/sense_core_layout.png build/datasheet/
+	tclsh doc/datasheet.tcl -out build/datasheet build/signoff/taut_rail "the CI run of this commit"
 	@echo "signoff/pending:"; cat signoff/pending
 
 unit:
@@ -111,7 +114,11 @@ crossings: all
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 model-records: all
-	@for corner in $(RECORD_CORNERS); do signoff sim signoff/taut_rail.toml model_records --corner $$corner --samples 0 --out build/model_records/$$corner || exit 1; done
+	@mkdir -p build/model_records
+	@pids=""; for corner in $(RECORD_CORNERS); do \
+	    signoff sim signoff/taut_rail.toml model_records --corner $$corner --samples 0 --out build/model_records/$$corner > build/model_records/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then tail -n 5 build/model_records/*.log; exit 1; fi
 	tclsh model/records.tcl collect build/model_records $(RECORD_CORNERS)
 
 # the datasheet and its plots from the last sign-off run, named by RUN

@@ -158,6 +158,17 @@ check of the cycle bench that still assumed eight counted cycles
 earlier runs H to O are the ones that findings R29 to R36, R42 and R44 of
 the design review come from.
 
+Five faults are planted in copies of the project by `signoff run`, and run Z
+(below) caught each of them: in sense_core, a substrate tie left out of the comparator's rows (DRC's LU.b),
+the mux drawn one unit up the string (layout/string_taps.tcl, since LVS can't
+see it) and the input pair's gates swapped in the comparator's schematic
+(LVS); in taut_rail, the ready delay capacitor 1.75 times too large, which
+moves the model's wake-up time and fails wakeup at ss_cold (27.5 us in a
+patched copy, `signoff sim signoff/taut_rail.toml wake --corner ss_cold
+--samples 0`), and the sequencer's synchroniser bypassed (sequencer_bench,
+8016 failures in the patched copy). Each patch in tests/faults/ says in its
+first lines that it is a deliberate test bug.
+
 The error budget of the trimmed trip point, per corner and term by term with
 the worst sample beside the nominal run, is in doc/error_budget.rst (from
 run P's samples and `make error-budget`, on the schematic circuit before the
@@ -186,7 +197,7 @@ of 400 and the sequencer's cells in Icarus.
 | command | what it does |
 |---|---|
 | `make run` | the main job: builds the netlists and the sequencer, and runs the whole macro through power-up, brown-out, recovery, power-down and wake-up at the typical corner, printing its figures |
-| `make test` | the tests that CI runs: the Tcl unit tests, the two layout scripts on the drawn core, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make test` | the tests that CI runs: the Tcl unit tests, the two layout scripts on the drawn core, `signoff run` on every configuration in signoff/, the model's records, the datasheet generated from that run into build/datasheet, then the pending list |
 | `make layout` | draws sense_core in Magic (build/layout/sense_core.gds and doc/sense_core_layout.png), then the netlist that the benches simulate (build/layout/sense_core.spice) from `signoff extract` less the resistor bodies |
 | `make model` | compiles the behavioural model with OpenVAF (build/model/taut_rail.osdi) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow, with its slacks at the slow and fast corners |
