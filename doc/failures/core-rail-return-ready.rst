@@ -114,3 +114,7 @@ back to its reference, for a sharper snap, stopped ngspice at 100 ns steps
 at the onset of the snap and passed at 20 and 5 ns, so positive feedback
 closed through a capacitor onto a high-impedance node is the likely cause.
 Both detectors here keep their feedback resistive or in current.
+
+The branch that held the vref detector was local to an earlier working copy
+and is not in the repository, so its commits named above can't be checked
+out; this note is its record.
