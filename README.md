@@ -143,7 +143,7 @@ with the two planted circuit faults, and CI making the model's records and
 the datasheet), ended SIGNOFF PASS for both configurations with all five
 faults caught. It took 26 min 29 s of wall time and 190 minutes of summed
 CPU time, alone on the machine; the model's records and the datasheet add
-about 4 minutes of wall time at the end. Run X took 28 min 34 s and 198
+about 2 minutes of wall time at the end. Run X took 28 min 34 s and 198
 minutes, with two helpers' single-core jobs beside it. Run V (commit
 ff22f15, the drawn core without the model, the sequencer bench and the
 flow) took 22 min 41 s and 174.6 minutes alone on the machine, against 12
