@@ -126,16 +126,17 @@ doc/model_records.rst) takes its
 parameters from block simulations at each corner (model/characterise.tcl):
 vref from the bandgap with its bias, the divider's ratio, the comparator's
 offset, gain and bandwidth from the drawn core, the level shifter's edge
-rate, and the wake-up time and supply currents. On the trip bench's ramp its
-falling trip point lies 0.68 to 1.02 mV above the transistors' at the five
-corners (model_agreement), and it takes about a thousandth of their CPU
-time on that ramp (560 to 1050 times less, read in 10 ms ticks). The
-sequencer's bench counts no failure and its reset test no unknown output, on
-the RTL and on the gate netlist. The flow routes the sequencer's 23 cells on
-a 95 um square die with no violation. Its worst setup slack with 5% derate is
-9.67 ns at the slow corner, set by the 10 ns bound on rst_n's release, and
-its worst hold slack 0.123 ns at the fast corner. The flow's own `make lvs`
-is not run, because as installed it writes "LVS not supported on this
+rate, and the wake-up time and supply currents. In run X, on the trip
+bench's ramp, its falling trip point lies 0.68 to 1.02 mV above the
+transistors' at the five corners (model_agreement), and it takes about a
+thousandth of their CPU time on that ramp (560 to 1050 times less, read in
+10 ms ticks). In the same run the sequencer's bench counts no failure and
+its reset test no unknown output, on the RTL and on the gate netlist, and
+the flow routes the sequencer's 23 cells on a 95 um square die with no
+violation. Its worst setup slack with 5% derate is 9.67 ns at the slow
+corner, set by the 10 ns bound on rst_n's release, and its worst hold slack
+0.123 ns at the fast corner. The flow's own `make lvs` is not run, because
+as installed it writes "LVS not supported on this
 platform" and exits 0.
 
 Run Z, `bash .ci/run` on a clean clone of commit 789d574 (run X's design
@@ -168,10 +169,9 @@ Five faults are planted in copies of the project by `signoff run`, and run Z
 the mux drawn one unit up the string (layout/string_taps.tcl, since LVS can't
 see it) and the input pair's gates swapped in the comparator's schematic
 (LVS); in taut_rail, the ready delay capacitor 1.75 times too large, which
-moves the model's wake-up time and fails wakeup at ss_cold (27.5 us in a
-patched copy, `signoff sim signoff/taut_rail.toml wake --corner ss_cold
---samples 0`), and the sequencer's synchroniser bypassed (sequencer_bench,
-8016 failures in the patched copy). Each patch in tests/faults/ says in its
+moves the model's wake-up time and fails wakeup at ss_cold (27.5 us in run
+Z's patched copy), and the sequencer's synchroniser bypassed
+(sequencer_bench, 8016 failures in run Z's patched copy). Each patch in tests/faults/ says in its
 first lines that it is a deliberate test bug.
 
 The error budget of the trimmed trip point, per corner and term by term with
