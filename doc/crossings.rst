@@ -194,7 +194,7 @@ Results on the repaired circuit
      - 24.3
      - 13.3
      - 19.0
-   * - power-down current (nA)
+   * - VDD current in power-down (nA)
      - 1.79
      - 0.16
      - 0.19
@@ -478,7 +478,7 @@ ss_hot_3v6 ran before it printed its error budget terms.
      - 24.2
      - 12.9
      - 18.8
-   * - power-down current (nA)
+   * - VDD current in power-down (nA)
      - 1.70
      - 1.01
      - 0.89

@@ -182,9 +182,10 @@ passives that the specification's ranges allow are in doc/crossings.rst
 (`make crossings`, on the schematic core), with what they found and what is
 still open.
 
-In power-down at ff_hot the supply deck of run X reads 9.09 nA in all. Over 8
-mismatch samples at ss_cold on the circuit of commit 2cbcc0e (`make
-startup-mismatch`, 2026-12-25), vref came within 1% 6.69
+In power-down at ff_hot the supply deck of run X reads 9.09 nA from VDD; the
+leakage that the level shifter and the sequencer draw from vcore is not in
+that figure. Over 8 mismatch samples at ss_cold on the circuit of commit
+2cbcc0e (`make startup-mismatch`, 2026-12-25), vref came within 1% 6.69
 to 6.94 us and ready rose 13.51 to 14.20 us after pd release. The bandgap's
 mismatch run (`make bandgap-mismatch`, doc/bandgap_mismatch.rst) gave
 sigma(vref) of 0.514% and a residual after the 27 C trim of 0.106% at -40 C
